@@ -1,0 +1,53 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+BUILD := build
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
+
+# xschem exits without a netlist when HOME has no .xschem, so it gets a home of its own.
+XSCHEM_HOME := $(CURDIR)/$(BUILD)/home
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
+	--tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlists stress clean
+all: netlists stress
+
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o $(CURDIR)/$(@D) -N $(@F) $<
+	@test -s $@ && grep -qi '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf $(BUILD)
+
+# stress measures over every sg13_lv device of the macro, from the netlists
+STRESS_NODES := vdd,0,iref,en,c0,c1,c2,c3,c4,c5,lop,lon,div_out
+$(BUILD)/stress/lo6g.spice: $(NETLISTS) $(wildcard spice/*.spice) python/lo6g/stress.py
+	PYTHONPATH=python python3 -m lo6g.stress $(NETLISTS) $(wildcard spice/*.spice) \
+		--top lo6g --instance xdut --nodes $(STRESS_NODES) --output $@
+
+$(BUILD)/stress/lo_trim_bank.spice: $(BUILD)/xschem/lo_trim_bank.spice python/lo6g/stress.py
+	PYTHONPATH=python python3 -m lo6g.stress $< --top lo_trim_bank --instance xbank \
+		--nodes gp,gn,c0,c1,c2,c3,c4,c5,vcm,vdd,0 --output $@
+
+stress: $(BUILD)/stress/lo6g.spice $(BUILD)/stress/lo_trim_bank.spice
+
+xschem/lo_trim_bank.sch: xschem/make_trim_bank.py
+	python3 $<
+
+# set-up, tests and sign-off
+.PHONY: setup test signoff
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check -e . pytest
+
+test: setup all
+	python3 -m pytest -q tests
+
+signoff: setup all
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "signoff run $$config"; signoff run $$config || exit 1; done

@@ -1,0 +1,40 @@
+* lo6g with its bench drivers and loads
+.include ../spice/lo6g.spice
+.include mixer_lo.spice
+
+.param enabled_at_start=0 kick=0
+.func bit(n) {floor(code/2**n) - 2*floor(code/2**(n+1))}
+
+* supplies, macro and reference on one source
+vsupply vdd 0 {vdd}
+vloads vdd_load 0 {vdd}
+
+* reference current, 1 Mohm output resistance
+iref vdd iref 100u
+rref vdd iref 1meg
+
+* enable and code from logic drivers, 1 kohm and 100 ps edges
+ven en_drive 0 pwl(0 {vdd*enabled_at_start} 1n {vdd*enabled_at_start} 1.1n {vdd})
+ren en_drive en 1k
+vc0 c0_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(0)})
+vc1 c1_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(1)})
+vc2 c2_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(2)})
+vc3 c3_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(3)})
+vc4 c4_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(4)})
+vc5 c5_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(5)})
+rc0 c0_drive c0 1k
+rc1 c1_drive c1 1k
+rc2 c2_drive c2 1k
+rc3 c3_drive c3 1k
+rc4 c4_drive c4 1k
+rc5 c5_drive c5 1k
+
+xdut vdd 0 iref en c0 c1 c2 c3 c4 c5 lop lon div_out lo6g
+xmixer lop lon vdd_load 0 mixer_lo
+xcounter counter_clock div_out vdd_load 0 sg13g2_inv_1
+
+* tank thermal noise, 4kT/R of 650 ohm over 25 GHz, seeded
+inoise xdut.dn xdut.dp dc 0 trrandom(2 20p 0 0.8u)
+
+* kick near the settled swing, for runs that measure frequency alone
+ikick xdut.dn xdut.dp pwl(0 0 0.1n 0 0.15n {kick} 0.2n 0)

@@ -1,0 +1,141 @@
+"""Running ngspice in batch mode and reading what a netlist connects."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+
+class SpiceError(Exception):
+    """A simulation that failed, or a netlist or result that can't be used."""
+
+
+# ngspice exits 0 after many of these, so the log is the only witness.
+FAILURE = re.compile(
+    r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error"
+    r"|Timestep too small|no such command|is not a valid .* line, ignored|^\s*Undefined parameter"
+    r"|Unable to open|can't find model|unknown subckt|singular matrix|source stepping failed"
+    r"|^\s*Too (few|many) parameters",
+    re.IGNORECASE,
+)
+
+GROUND = {"0", "gnd"}
+
+ELEMENT_NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "b": 2, "f": 2, "h": 2, "w": 2,
+                 "e": 4, "g": 4, "s": 4, "t": 4, "o": 4, "m": 4, "j": 3, "z": 3, "u": 3, "q": 3}
+
+
+def spiceinit(folder):
+    """Give the run folder a one-thread start-up file unless the caller brings one."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return
+    path = Path(folder) / ".spiceinit"
+    if path.exists():
+        return
+    lines = ["set num_threads=1"]
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines += [f"osdi '{name}'" for name in sorted(osdi.glob("*.osdi"))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, name="deck", outputs=()):
+    """Run a deck as NAME.spice in folder. Returns the log; raises SpiceError on any sign of failure."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    deck_path = folder / f"{name}.spice"
+    deck_path.write_text(deck)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+
+    environment = dict(os.environ)
+    environment.setdefault("PDK", "ihp-sg13g2")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
+                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not installed") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+
+    failures = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
+    if failures:
+        raise SpiceError(f"ngspice failed on {deck_path}: {failures[0]}")
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice exited with code {done.returncode} on {deck_path}")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise SpiceError(f"ngspice wrote no {output} in {folder}")
+    return log
+
+
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped, in lower case."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s;|\s\$\s|^;", raw, maxsplit=1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return [line.lower() for line in lines]
+
+
+def top_nodes(path, seen=None):
+    """The nodes that the top level of a netlist file connects, following its includes."""
+    path = Path(path).resolve()
+    seen = set() if seen is None else seen
+    if path in seen:
+        return set()
+    seen.add(path)
+    if not path.is_file():
+        raise SpiceError(f"no netlist file {path}")
+
+    nodes, depth = set(), 0
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        card = words[0]
+        if card == ".subckt":
+            depth += 1
+        elif card == ".ends":
+            depth -= 1
+        elif depth:
+            continue
+        elif card in (".include", ".inc") and len(words) > 1:
+            nodes |= top_nodes(path.parent / words[1].strip("'\""), seen)
+        elif card == ".global":
+            nodes |= set(words[1:])
+        elif card.startswith("."):
+            continue
+        else:
+            terms = [word for word in re.split(r"\s+", re.sub(r"\s*=\s*", "=", line))[1:] if "=" not in word]
+            kind = card[0]
+            if kind == "x":
+                nodes |= set(terms[:-1])
+            elif kind in ELEMENT_NODES:
+                nodes |= set(terms[:ELEMENT_NODES[kind]])
+    return nodes | GROUND
+
+
+def subckt_ports(path, name):
+    """The port names of one .subckt in a file, in order."""
+    for line in logical_lines(Path(path).read_text()):
+        words = line.split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name.lower():
+            return [word for word in words[2:] if "=" not in word and word != "params:"]
+    raise SpiceError(f"{path} defines no subcircuit {name}")
+
+
+def absolute_includes(text, folder):
+    """Rewrite relative .include and .lib paths so that the text can run from another folder."""
+
+    def fix(match):
+        target = match[3]
+        if target.startswith(("/", "$")) or match[1].strip().lower() == ".lib" and not match[4].strip():
+            return match[0]
+        return f"{match[1]}{match[2]}{(Path(folder) / target).resolve()}{match[2]}{match[4]}"
+
+    return re.sub(r"(?im)^(\s*\.(?:include|inc|lib)\s+)(['\"]?)([^\s'\"]+)\2(.*)$", fix, text)

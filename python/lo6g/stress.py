@@ -1,0 +1,110 @@
+"""Measures of the largest terminal voltage of every sg13_lv device under one instance."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+LOW_VOLTAGE = re.compile(r"sg13_lv_(nmos|pmos)$", re.I)
+
+
+class NetlistError(Exception):
+    pass
+
+
+def read_subcircuits(paths):
+    """{name: (ports, [(instance, nodes, model)])} from SPICE files, continuation lines joined."""
+    found, current = {}, None
+    for path in paths:
+        text = Path(path).read_text()
+        text = re.sub(r"\n\+", " ", text)
+        for raw in text.split("\n"):
+            line = re.sub(r"\s\$.*|;.*", "", raw).strip()
+            if not line or line[0] == "*":
+                continue
+            words = [word for word in line.split() if "=" not in word and word.lower() != "params:"]
+            head = words[0].lower()
+            if head == ".subckt":
+                current = words[1].lower()
+                if current in found:
+                    raise NetlistError(f"{path}: subcircuit {current} is defined twice")
+                found[current] = ([word.lower() for word in words[2:]], [])
+            elif head.startswith(".ends"):
+                current = None
+            elif current and head[0] == "x":
+                found[current][1].append((head, [word.lower() for word in words[1:-1]], words[-1].lower()))
+    return found
+
+
+def devices(subcircuits, top, prefix, nets):
+    """(hierarchical name, drain, gate, source) of each low-voltage MOS under the top subcircuit."""
+    if top not in subcircuits:
+        raise NetlistError(f"no subcircuit {top}")
+    ports, elements = subcircuits[top]
+    if len(ports) != len(nets):
+        raise NetlistError(f"{top} has {len(ports)} ports and is called with {len(nets)} nodes")
+    names = dict(zip(ports, nets))
+
+    def net(node):
+        return node if node in ("0", "gnd") else names.get(node, f"{prefix}.{node}")
+
+    for instance, nodes, model in elements:
+        if LOW_VOLTAGE.match(model):
+            if len(nodes) != 4:
+                raise NetlistError(f"{prefix}.{instance} has {len(nodes)} nodes, not four")
+            yield (f"{prefix}.{instance}", *map(net, nodes[:3]))
+        elif model in subcircuits:
+            yield from devices(subcircuits, model, f"{prefix}.{instance}", [net(node) for node in nodes])
+
+
+def measures(found):
+    """A behavioural source for each device's largest terminal voltage, a measure of its peak, and their maximum.
+
+    ngspice allows fewer than 100 par() expressions in measures, so each device gets its own node instead."""
+    lines, names, seen = [], [], set()
+    for name, drain, gate, source in found:
+        key = (frozenset((drain, source)), gate)
+        if key in seen:
+            continue
+        seen.add(key)
+        probe = "stress_" + re.sub(r"\W", "_", name)
+        volts = {node: "0" if node in ("0", "gnd") else f"v({node})" for node in (drain, gate, source)}
+        terms = [f"abs({volts[a]}-{volts[b]})" for a, b in ((gate, source), (gate, drain), (drain, source))]
+        lines.append(f"b{probe} {probe} 0 v=max(max({terms[0]},{terms[1]}),{terms[2]})")
+        lines.append(f".meas tran {probe} max v({probe})")
+        names.append(probe)
+    if not names:
+        raise NetlistError("no sg13_lv device was found")
+    running = names[0]
+    for index, name in enumerate(names[1:], 1):
+        step = "vmax_v" if index == len(names) - 1 else f"stress_running{index}"
+        lines.append(f".meas tran {step} param='max({running},{name})'")
+        running = step
+    if len(names) == 1:
+        lines.append(f".meas tran vmax_v param='{running}'")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlists", nargs="+", type=Path)
+    parser.add_argument("--top", required=True)
+    parser.add_argument("--instance", required=True, help="the top's instance name in the bench, such as xdut")
+    parser.add_argument("--nodes", required=True, help="the bench's nodes on the top's ports, in order, with commas")
+    parser.add_argument("--output", required=True, type=Path)
+    args = parser.parse_args(argv)
+    try:
+        subcircuits = read_subcircuits(args.netlists)
+        found = list(devices(subcircuits, args.top.lower(), args.instance.lower(), [node.lower() for node in args.nodes.split(",")]))
+        lines = measures(found)
+    except (NetlistError, OSError) as error:
+        print(f"lo6g.stress: {error}", file=sys.stderr)
+        return 1
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    header = f"* Written by python -m lo6g.stress for {args.top} from {len(found)} sg13_lv devices.\n"
+    args.output.write_text(header + "\n".join(lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
