@@ -3,7 +3,7 @@
 .include tank_drive.spice
 
 .option method=trap
-.tran 1p 16n 0 1p
+.tran 0.8p 16n 0 0.8p
 
 * The trim code is found at 27 C on the transistors: frequency to the power -2.44 is nearly
 * linear in the code (Cs grows by one unit a code and f1 follows Cs^-0.41), so codes 0 and 63

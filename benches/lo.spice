@@ -4,7 +4,7 @@
 .include ../build/stress/lo6g.spice
 
 .option method=trap
-.tran 1p 54n 0 1p
+.tran 0.8p 56n 0 0.8p
 
 * amplitude, settled when two windows agree within 1 %
 .meas tran amp_early max par('v(xdut.dp)-v(xdut.dn)') from=36n to=39n

@@ -42,19 +42,22 @@ First review
      - high
      - Off bottom plates swing about 0.8 of the gate swing, so a pull-up to vdd overstresses an
        off switch and a pull-down to vss forward-biases its junctions.
-     - Each bit has an inverter between vcm and vss that drives its rhigh bias resistors, so on
-       plates sit at vss and off plates at vcm. rhigh keeps the resistors' own capacitance off
-       the plates.
+     - Each bit has an inverter between vcm and vss that drives the rhigh bias resistors of its
+       units, so on plates sit at vss and off plates at vcm. Each unit has its own resistor pair,
+       so the steps stay equal (3.665 fF at typical).
      - Project rows bank_stress and bank_plate_low at codes 0 and 63 at every corner (bank
-       bench, 0.85 V peak on each gate), and the planted fault bank_pullup_to_vdd.
+       bench, 0.85 V peak on each gate), bank_unit_q at the slow corners and bank_step_spread
+       (bank_ac bench), and the planted fault bank_pullup_to_vdd.
    * - DR4
      - high
      - Transient integration reads an LC oscillator low, by about 18 MHz at a 5 ps step with
        trapezoidal integration.
-     - Every frequency bench uses trapezoidal integration with a 1 ps maximum step and reads the
-       frequency only after the swing has settled. Each run in a multi-run deck starts after a
+     - Every frequency bench uses trapezoidal integration with a 0.8 ps maximum step and reads
+       the frequency only after the swing has settled. At 1 ps the step-halving run moved the
+       frequency by 1.05 MHz, so the step was cut. Each run in a multi-run deck starts after a
        reset, because a second transient in one session starts from another state.
-     - Project rows step_halving (fast_cold, code 0) and amplitude_settled (codes 0, 32, 63).
+     - Project rows step_halving (fast_cold, code 0: 0.68 MHz between 0.8 ps and 0.4 ps) and
+       amplitude_settled (codes 0, 32, 63).
    * - DR5
      - high
      - A drawn cell is simulated as its schematic unless it has a layout key.
@@ -76,7 +79,10 @@ First review
      - medium
      - The benches as planned cost 200 to 290 CPU minutes.
      - The drift bench uses the macro less the prescaler after its first stage, enabled from
-       the start with a kick, and locates the trim code in four short runs.
+       the start with a kick, and locates the trim code in four short runs. The rows at the tail
+       boundaries read only swing and stress, so their swing bench runs at a 2 ps step, which read
+       within 0.6 % of the 0.8 ps lo bench in swing and stress at typical code 0, fast_cold code
+       16 and slow_hot code 47.
      - CPU time of each bench at typical in the README.
    * - DR9
      - low

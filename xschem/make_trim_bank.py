@@ -8,7 +8,7 @@ UNIT_MIM_UM = 2.8
 SWITCH_WIDTH_UM = 7.0
 BIAS_LENGTH_UM = 40.0
 BIAS_UNIT_WIDTH_UM = 0.5
-FIXED_MIM_UM = 12.6
+FIXED_MIM_UM = 12.45
 INVERTER_WIDTH_UM = 0.5
 
 PORTS = [("iopin", "gp"), ("iopin", "gn")] + [("ipin", f"c{bit}") for bit in range(BITS)] + [
@@ -51,26 +51,25 @@ def main():
     parts, labels = [], 0
 
     parts.append(mim("C0", -300, -400, "gp", "gn", FIXED_MIM_UM))
-    lines.append(text("fixed secondary MIM, sets code 0 near 6.55 GHz", -280, -360))
+    lines.append(text("fixed secondary MIM, sets code 32 near 6.0 GHz at typical", -280, -360))
 
     for bit in range(BITS):
-        y = 300 * bit
+        y = 500 * bit
         plus, minus, bias = f"plate_p{bit}", f"plate_n{bit}", f"bias{bit}"
         lines.append(text(f"bit {bit}, {2 ** bit} units", 0, y - 80, 0.3))
         parts.append(pmos(f"MP{bit}", -500, y, "vcm", f"c{bit}", bias, f"{INVERTER_WIDTH_UM}u"))
         parts.append(nmos(f"MN{bit}", -500, y + 100, bias, f"c{bit}", "vss", f"{INVERTER_WIDTH_UM}u"))
-        width = BIAS_UNIT_WIDTH_UM * 2 ** bit
-        parts.append(rhigh(f"RP{bit}", -300, y, plus, bias, width))
-        parts.append(rhigh(f"RN{bit}", -200, y, minus, bias, width))
         for unit in range(2 ** bit):
             x = 100 + 200 * unit
             name = f"{bit}_{unit}"
             parts.append(mim(f"CP{name}", x, y, "gp", plus, UNIT_MIM_UM))
             parts.append(mim(f"CN{name}", x + 60, y, "gn", minus, UNIT_MIM_UM))
             parts.append(nmos(f"MS{name}", x + 100, y + 130, plus, f"c{bit}", minus, f"{SWITCH_WIDTH_UM:g}u"))
+            parts.append(rhigh(f"RP{name}", x + 20, y + 260, plus, bias, BIAS_UNIT_WIDTH_UM))
+            parts.append(rhigh(f"RN{name}", x + 80, y + 260, minus, bias, BIAS_UNIT_WIDTH_UM))
     lines.append(text("unit: 2.8 um MIM each side, 3.6 fF step; 7 um switch for Q 40 at slow and 1.08 V", 0, -200))
     lines.append(text("inverter from vcm to vss biases off plates at vcm and on plates at vss", -520, -200))
-    lines.append(text("rhigh keeps the bias resistors' own capacitance off the plates", -320, -160))
+    lines.append(text("each unit has its own pair of rhigh bias resistors, so every part of a bit scales with it", -320, -160))
 
     for part in parts:
         lines.append(part[0])

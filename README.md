@@ -24,6 +24,17 @@ lo6g is the 6 GHz local oscillator of a receiver synthesizer, designed at transi
                              +------------------------------+
 ```
 
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 V to 1.32 V |
+| iref | in | 100 uA reference current into the macro |
+| en | in | enable, CMOS, high is on |
+| c0 to c5 | in | trim code, CMOS; the frequency falls as the code rises |
+| lop, lon | out | LO drive of the mixer's LO port |
+| div_out | out | tank frequency divided by 16, CMOS, for the trim counter |
+
 ## Results
 
 Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), from the run named in its row. "signoff run" is `signoff run signoff/lo6g.toml`, whose table lands in build/signoff/lo6g/spec/table.md. Rows not yet met are in signoff/pending.
