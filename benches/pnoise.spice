@@ -20,7 +20,7 @@ xbias iref en vbt vbn vcm vdd 0 lo_bias
 * the pair at its bias, drains and gates at vdd, differential drain current sensed noiselessly
 vdrain_p vdd drain_p 0
 vdrain_n vdd drain_n 0
-xpair drain_p drain_n vdd vdd vbt c4 c5 0 lo_pair
+xpair drain_p drain_n vdd vdd vbt c0 c1 c2 c3 c4 c5 0 lo_pair
 bsense sense 0 v={0.5*(i(vdrain_p)-i(vdrain_n))}
 
 * the tank at the same code, its own pair held off

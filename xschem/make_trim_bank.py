@@ -4,11 +4,11 @@
 from pathlib import Path
 
 BITS = 6
-UNIT_MIM_UM = 2.8
+UNIT_MIM_UM = 2.9
 SWITCH_WIDTH_UM = 7.0
 BIAS_LENGTH_UM = 40.0
 BIAS_UNIT_WIDTH_UM = 0.5
-FIXED_MIM_UM = 12.45
+FIXED_MIM_UM = 12.57
 INVERTER_WIDTH_UM = 0.5
 
 PORTS = [("iopin", "gp"), ("iopin", "gn")] + [("ipin", f"c{bit}") for bit in range(BITS)] + [
