@@ -23,11 +23,13 @@ vc5 c5 0 {vdd*bit(5)}
 xbank gp gn c0 c1 c2 c3 c4 c5 vcm vdd 0 lo_trim_bank
 
 * Differential capacitance and Q at each code. The step is the change of capacitance from one
-* code to the next, which the frequency model takes as its input. Results go to the const plot,
-* because each analysis starts a new one.
+* code to the next, which the frequency model takes as its input. The switched part's Q is that of
+* the admittance that a code adds to code 0, so the fixed MIM's high Q does not flatter the switches.
+* Results go to the const plot, because each analysis starts a new one.
 .control
 let capacitance = vector(64)
 let quality = vector(64)
+let conductance = vector(64)
 let index = 0
 while index < 64
   alterparam code = $&index
@@ -36,11 +38,14 @@ while index < 64
   let admittance = 1 / (v(gp) - v(gn))
   let c_now = imag(admittance) / (2 * pi * 6e9)
   let q_now = imag(admittance) / real(admittance)
+  let g_now = real(admittance)
   set c_now = "$&c_now"
   set q_now = "$&q_now"
+  set g_now = "$&g_now"
   setplot const
   let capacitance[index] = $c_now
   let quality[index] = $q_now
+  let conductance[index] = $g_now
   let index = index + 1
 end
 let steps = capacitance[1,63] - capacitance[0,62]
@@ -49,7 +54,11 @@ let bank_c63_ff = capacitance[63] * 1e15
 let bank_step_min_ff = vecmin(steps) * 1e15
 let bank_step_max_ff = vecmax(steps) * 1e15
 let bank_q_min = vecmin(quality)
+let added_c = capacitance[1,63] - capacitance[0]
+let added_g = conductance[1,63] - conductance[0]
+let switched_q = 2 * pi * 6e9 * added_c / added_g
+let switched_q_min = vecmin(switched_q)
 let bank_step_spread_pct = 100 * (bank_step_max_ff - bank_step_min_ff) / bank_step_min_ff
-print bank_c0_ff bank_c63_ff bank_step_min_ff bank_step_max_ff bank_step_spread_pct bank_q_min
+print bank_c0_ff bank_c63_ff bank_step_min_ff bank_step_max_ff bank_step_spread_pct bank_q_min switched_q_min
 .endc
 .end

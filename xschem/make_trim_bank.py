@@ -4,11 +4,12 @@
 from pathlib import Path
 
 BITS = 6
-UNIT_MIM_UM = 2.9
-SWITCH_WIDTH_UM = 7.0
+UNIT_MIM_UM = 3.05
+SWITCH_WIDTH_UM = 15
+SWITCH_FINGERS = 4
 BIAS_LENGTH_UM = 40.0
 BIAS_UNIT_WIDTH_UM = 0.5
-FIXED_MIM_UM = 12.57
+FIXED_MIM_UM = 11.42
 INVERTER_WIDTH_UM = 0.5
 
 PORTS = [("iopin", "gp"), ("iopin", "gn")] + [("ipin", f"c{bit}") for bit in range(BITS)] + [
@@ -19,8 +20,8 @@ def label(x, y, net, count):
     return f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{count} lab={net}}}"
 
 
-def nmos(name, x, y, drain, gate, source, width, length="0.13u"):
-    return [f"C {{sg13g2_pr/sg13_lv_nmos.sym}} {x} {y} 0 0 {{name={name} l={length} w={width} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}}",
+def nmos(name, x, y, drain, gate, source, width, length="0.13u", fingers=1):
+    return [f"C {{sg13g2_pr/sg13_lv_nmos.sym}} {x} {y} 0 0 {{name={name} l={length} w={width} ng={fingers} m=1 model=sg13_lv_nmos spiceprefix=X}}",
             (x + 20, y - 30, drain), (x - 20, y, gate), (x + 20, y + 30, source), (x + 20, y, "vss")]
 
 
@@ -64,7 +65,7 @@ def main():
             name = f"{bit}_{unit}"
             parts.append(mim(f"CP{name}", x, y, "gp", plus, UNIT_MIM_UM))
             parts.append(mim(f"CN{name}", x + 60, y, "gn", minus, UNIT_MIM_UM))
-            parts.append(nmos(f"MS{name}", x + 100, y + 130, plus, f"c{bit}", minus, f"{SWITCH_WIDTH_UM:g}u"))
+            parts.append(nmos(f"MS{name}", x + 100, y + 130, plus, f"c{bit}", minus, f"{SWITCH_WIDTH_UM:g}u", fingers=SWITCH_FINGERS))
             parts.append(rhigh(f"RP{name}", x + 20, y + 260, plus, bias, BIAS_UNIT_WIDTH_UM))
             parts.append(rhigh(f"RN{name}", x + 80, y + 260, minus, bias, BIAS_UNIT_WIDTH_UM))
     lines.append(text("unit: 2.8 um MIM each side, 3.6 fF step; 7 um switch for Q 40 at slow and 1.08 V", 0, -200))
