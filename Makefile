@@ -51,3 +51,4 @@ test: setup all
 signoff: setup all
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config || exit 1; done
+include layout/layout.mk

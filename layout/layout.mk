@@ -1,0 +1,30 @@
+# drawn core: Magic draws every cell once, each GDS is then written in a session of its own
+# and given the resistor markers that Magic leaves off
+LAYOUT_BUILD := $(BUILD)/layout
+LAYOUT_CELLS := lo_trim_bank lo_pair lo_bank_unit
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout
+layout: $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds) $(LAYOUT_BUILD)/lo_bank_unit.spice
+
+# Magic ends a batch script at its first Tcl error and still exits 0, so the log is read.
+$(LAYOUT_BUILD)/magic/drawn: layout/core.tcl
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) $(CURDIR)/layout/core.tcl < /dev/null > core.log 2>&1
+	@! grep -E '^Error|error while' $(@D)/core.log || { echo "Magic failed, see $(@D)/core.log"; exit 1; }
+	touch $@
+
+$(LAYOUT_BUILD)/%.gds: $(LAYOUT_BUILD)/magic/drawn layout/write_gds.tcl layout/fix_gds.py
+	rm -f $(LAYOUT_BUILD)/magic/$*.gds
+	cd $(LAYOUT_BUILD)/magic && LAYOUT_CELL=$* $(MAGIC) $(CURDIR)/layout/write_gds.tcl < /dev/null > gds_$*.log 2>&1
+	@test -s $(LAYOUT_BUILD)/magic/$*.gds || { echo "Magic wrote no $*.gds, see $(LAYOUT_BUILD)/magic/gds_$*.log"; exit 1; }
+	$(PYTHON_EXE) layout/fix_gds.py $(LAYOUT_BUILD)/magic/$*.gds $@
+
+# schematic of one unit, cut from the bank's netlist so that its sizes follow the bank's
+$(LAYOUT_BUILD)/lo_bank_unit.spice: $(BUILD)/xschem/lo_trim_bank.spice
+	@mkdir -p $(@D)
+	{ echo ".subckt lo_bank_unit gp gn c bias vss"; \
+	  grep -E '^X(CP|CN|MS|RP|RN)0_0 ' $< | sed -E 's/^(X[A-Z]+)0_0/\1/; s/\bplate_(p|n)0(_0)?\b/plate_\1/g; s/\bc0\b/c/g; s/\bbias0\b/bias/g'; \
+	  echo ".ends"; } > $@
+	@test $$(grep -c '^X' $@) -eq 5 || { echo "no unit 0_0 in $<"; rm -f $@; exit 1; }
