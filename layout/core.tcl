@@ -9,6 +9,22 @@ set bias_length 40.0
 set fixed_mim 11.42
 set inverter_width 0.5
 
+# pair sizes, equal to xschem/lo_pair.sch: total width and fingers of each device,
+# resistors as width and length
+set pair_width 30.0
+set pair_fingers 15
+set primary_mim 9.1
+set base_leg {220.0 44 22.0 3.5}
+# leg k: switch width and fingers, mirror width and fingers, resistor width and length
+set legs {
+    {1.0 1 2.5 1 0.5 7.0}
+    {1.0 1 5.0 1 0.5 3.5}
+    {2.5 1 10.0 2 1.0 3.5}
+    {5.0 1 20.0 4 2.0 3.5}
+    {10.0 2 40.0 8 4.0 3.5}
+    {20.0 4 80.0 16 8.0 3.5}
+}
+
 box values 0 0 0 0
 random seed 1
 
@@ -23,16 +39,14 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# generated device centred on cx cy
+# generated device with its origin, the middle of its channel or body, on cx cy
 proc device {name generator cx cy args} {
     box values 0 0 0 0
     magic::gencell sg13g2::$generator $name {*}$args
+    set cell [instance list celldef $name]
     select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set x [expr {$cx - ($x2 - $x1) / 2.0}]
-    set y [expr {$cy - ($y2 - $y1) / 2.0}]
-    move to ${x}um ${y}um
-    select clear
+    delete
+    place $cell $name $cx $cy
 }
 
 proc place {cell name x y {orient ""}} {
@@ -51,8 +65,9 @@ proc stack {x1 y1 x2 y2 lo hi} {
     }
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
+    set h [expr {min(0.2, min($x2 - $x1, $y2 - $y1) / 2.0 - 0.05)}]
     for {set i $lo} {$i < $hi} {incr i} {
-        rect [lindex $vias [expr {$i - 1}]] [expr {$cx - 0.2}] [expr {$cy - 0.2}] [expr {$cx + 0.2}] [expr {$cy + 0.2}]
+        rect [lindex $vias [expr {$i - 1}]] [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
     }
 }
 
@@ -344,6 +359,261 @@ rect m7 [expr {$gn_x - 2.0}] -$bus_outer [expr {$gn_x + 2.0}] [expr {$c0_y + 2.0
 pin gp m7 [expr {$gp_x - 2.0}] [expr {$c0_y - 2.0}] [expr {$gp_x + 2.0}] [expr {$c0_y + 2.0}]
 pin gn m7 [expr {$gn_x - 2.0}] [expr {$c0_y - 2.0}] [expr {$gn_x + 2.0}] [expr {$c0_y + 2.0}]
 save lo_trim_bank
+
+
+# lo_pair. The two devices are one row of 2 um fingers, A (dp, gate gn) and B (dn, gate gp)
+# in the order A BB AA ... AA B, so that each device has 15 fingers and both centroids
+# sit within 0.03 um of the middle. The strips between fingers alternate drain and tail,
+# and the end fingers are dummies. A's gates are joined over the top, B's under the
+# bottom, each other contact keeps a Metal1 island of its own.
+proc mos {name l w nf cx cy args} {
+    set pitch [expr {$l + 0.38}]
+    device $name sg13_lv_nmos $cx $cy w $w l $l nf $nf viasrc 0 viadrn 0 viagate 0 {*}$args
+    set strips {}
+    set gates {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+        if {$i < $nf} {lappend gates [expr {$cx + ($i + 0.5 - $nf / 2.0) * $pitch}]}
+    }
+    return [list $strips $gates]
+}
+
+# Metal1 landing and stacked vias on a strip; a landing that no bar continues is grown
+# by 0.2 um towards dir (M2.d)
+proc strip_via {x y hi {dir 1}} {
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    stack [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] 1 $hi
+    for {set i 2} {$i < $hi} {incr i} {
+        rect m$i [expr {$x - 0.15}] [expr {min($y - 0.15, $y + $dir * 0.35)}] [expr {$x + 0.15}] [expr {max($y + 0.15, $y + $dir * 0.35)}]
+    }
+}
+
+# gate bar over the pads of a run of fingers, grown away from the device for M1.d
+proc gate_bar {x1 x2 y side {reach 0}} {
+    set y1 [expr {$y - 0.105}]
+    set y2 [expr {$y + 0.105}]
+    if {$side > 0} {set y2 [expr {$y2 + 0.1}]} else {set y1 [expr {$y1 - 0.1}]}
+    rect m1 [expr {min($x1 - 0.215, $reach)}] $y1 [expr {max($x2 + 0.215, $reach)}] $y2
+}
+
+load lo_pair
+box values 0 0 0 0
+set finger [expr {$pair_width / $pair_fingers}]
+set active [expr {2 * $pair_fingers}]
+lassign [mos pair 0.13 $finger $active 0 0 metal_surround 0 diffcov 95] strips gates
+set pad [expr {$finger / 2.0 + 0.22}]
+# a dummy finger at each end, on a diffusion of its own, everything on vss
+set dummy_x [expr {[lindex $strips end] + 0.81 + 0.255}]
+foreach side {-1 1} name {dummy_left dummy_right} {
+    lassign [mos $name 0.13 $finger 1 [expr {$side * $dummy_x}] 0 metal_surround 0 diffcov 95] dstrips dgates
+    foreach x $dstrips {
+        rect m1 [expr {$x - 0.08}] -0.2 [expr {$x + 0.08}] 0.2
+    }
+    rect m1 [expr {min([lindex $dstrips 0], $side * ($dummy_x + 1.2))}] -0.2 [expr {max([lindex $dstrips end], $side * ($dummy_x + 1.2))}] 0.2
+}
+set strips [concat [expr {-$dummy_x - 0.255}] $strips [expr {$dummy_x + 0.255}]]
+set gates [concat [expr {-$dummy_x}] $gates $dummy_x]
+set last [expr {$active + 1}]
+# finger f: 0 and last are dummies, then A, B B, A A, ... A A, B
+set order {}
+for {set j 0} {$j < $active} {incr j} {
+    if {$j == 0 || ($j < $active - 1 && (($j + 1) / 2) % 2 == 0)} {lappend order A} else {lappend order B}
+}
+set order [concat d $order d]
+# gates: runs of a device's fingers joined at its end, islands at the other end
+foreach device {A B} side {1 -1} bus {gn gp} {
+    set y [expr {$side * $pad}]
+    set runs {}
+    set start -1
+    for {set f 0} {$f <= $last + 1} {incr f} {
+        set here [expr {$f <= $last && [lindex $order $f] eq $device}]
+        if {$here && $start < 0} {set start $f}
+        if {!$here && $start >= 0} {lappend runs [list $start [expr {$f - 1}]]; set start -1}
+    }
+    foreach run $runs {
+        lassign $run f1 f2
+        set x1 [lindex $gates $f1]
+        set x2 [lindex $gates $f2]
+        rect m1 [expr {$x1 - 0.13}] [expr {$y - 0.105}] [expr {$x2 + 0.13}] [expr {$y + 0.105}]
+        if {$f1 == $f2} {
+            rect m1 [expr {$x1 - 0.15}] [expr {min($y - $side * 0.105, $y + $side * 0.245)}] [expr {$x1 + 0.15}] [expr {max($y - $side * 0.105, $y + $side * 0.245)}]
+        }
+        set xv [expr {($x1 + $x2) / 2.0}]
+        rect via1 [expr {$xv - 0.1}] [expr {$y - 0.1}] [expr {$xv + 0.1}] [expr {$y + 0.1}]
+    }
+    set first [lindex $gates [lindex $runs 0 0]]
+    set final [lindex $gates [lindex $runs end 1]]
+    pin $bus m2 [expr {$first - 0.15}] [expr {$y - 0.15}] [expr {$final + 0.15}] [expr {$y + 0.15}]
+    # islands on the other device's contacts at this end
+    for {set f 1} {$f < $last} {incr f} {
+        if {[lindex $order $f] ne $device} {
+            set x [lindex $gates $f]
+            rect m1 [expr {$x - 0.08}] [expr {min($y - $side * 0.13, $y + $side * 0.44)}] \
+                [expr {$x + 0.08}] [expr {max($y - $side * 0.13, $y + $side * 0.44)}]
+        }
+    }
+}
+# strips: drains of A and B, tail between them (strip 0 and the last are the dummies')
+set drain_y 0.55
+for {set t 1} {$t <= $last} {incr t} {
+    set x [lindex $strips $t]
+    if {$t % 4 == 1} {
+        strip_via $x $drain_y 3 -1
+    } elseif {$t % 4 == 3} {
+        strip_via $x -$drain_y 3 1
+    } else {
+        strip_via $x 0 2
+        rect m2 [expr {$x - 0.15}] -0.25 [expr {$x + 0.15}] 0.25
+        rect m3 [expr {$x - 0.25}] -0.15 [expr {$x + 0.25}] 0.15
+        stack [expr {$x - 0.15}] -0.15 [expr {$x + 0.15}] 0.15 2 4
+    }
+}
+# ties and dummy gates at both ends, drains out to the sides on Metal3
+set tie_x [expr {$dummy_x + 1.2}]
+set exit_x [expr {$tie_x + 1.8}]
+foreach side {-1 1} {
+    set xt [expr {$side * $tie_x}]
+    rect psd [expr {$xt - 0.3}] -1.0 [expr {$xt + 0.3}] 1.0
+    rect psc [expr {$xt - 0.15}] -0.85 [expr {$xt + 0.15}] 0.85
+    rect m1 [expr {$xt - 0.2}] [expr {-$pad - 0.205}] [expr {$xt + 0.2}] [expr {$pad + 0.205}]
+    set xg [lindex $gates [expr {$side < 0 ? 0 : $last}]]
+    foreach end {-1 1} {
+        set y [expr {$end * $pad}]
+        rect m1 [expr {min($xg - 0.13, $xt)}] [expr {$y - 0.105}] [expr {max($xg + 0.13, $xt)}] [expr {$y + 0.105}]
+    }
+}
+set x0 [lindex $strips 0]
+set x1 [lindex $strips end]
+rect m3 [expr {-$exit_x - 0.4}] [expr {$drain_y - 0.15}] [lindex $strips [expr {$last - 2}]] [expr {$drain_y + 0.15}]
+rect m3 [lindex $strips 3] [expr {-$drain_y - 0.15}] [expr {$exit_x + 0.4}] [expr {-$drain_y + 0.15}]
+rect m4 [expr {[lindex $strips 2] - 0.15}] -0.15 [expr {[lindex $strips [expr {$last - 1}]] + 0.15}] 0.15
+
+# primary MIM above the pair: top plate to dp through TopMetal1 on the left, bottom
+# plate to dn on Metal5 on the right
+set primary_plate [expr {$primary_mim + 1.2}]
+set c1_y [expr {$pad + 1.3 + $primary_plate / 2.0}]
+device primary cap_cmim 0 $c1_y w $primary_mim l $primary_mim
+stack [expr {-$exit_x - 0.4}] [expr {$drain_y - 0.4}] [expr {-$exit_x + 0.4}] [expr {$drain_y + 0.4}] 3 5
+rect via5 [expr {-$exit_x - 0.31}] [expr {$drain_y - 0.31}] [expr {-$exit_x + 0.31}] [expr {$drain_y + 0.31}]
+rect m6 [expr {-$exit_x - 0.82}] [expr {$drain_y - 0.82}] [expr {-$exit_x + 0.82}] [expr {$c1_y + 0.82}]
+rect m6 [expr {-$exit_x - 0.82}] [expr {$c1_y - 0.82}] 0 [expr {$c1_y + 0.82}]
+stack [expr {$exit_x - 0.4}] [expr {-$drain_y - 0.4}] [expr {$exit_x + 0.4}] [expr {-$drain_y + 0.4}] 3 5
+rect m5 [expr {$exit_x - 0.4}] [expr {-$drain_y - 0.4}] [expr {$exit_x + 0.4}] $c1_y
+rect m5 0 [expr {$c1_y - 0.4}] [expr {$exit_x + 0.4}] [expr {$c1_y + 0.4}]
+pin dp m3 [expr {-$exit_x - 0.4}] [expr {$drain_y - 0.15}] [expr {-$exit_x + 0.4}] [expr {$drain_y + 0.15}]
+pin dn m3 [expr {$exit_x - 0.4}] [expr {-$drain_y - 0.15}] [expr {$exit_x + 0.4}] [expr {-$drain_y + 0.15}]
+
+# Tail: the base leg and the six switched legs in a column under the pair, on its axis.
+# tail runs down the axis on Metal4, vbt on Metal4 at the right, vss on Metal1 lines with
+# ties at both sides, the gate of each leg's switch out to the left as its code bit.
+set rail_x 23.0
+set vbt_x 21.0
+set pin_x 20.5
+set tail_bottom 0
+
+# substrate tie across the column, joined to both rails
+proc tie_strip {y} {
+    global rail_x
+    rect psd [expr {-$rail_x + 0.6}] [expr {$y - 0.3}] [expr {$rail_x - 0.6}] [expr {$y + 0.3}]
+    for {set x [expr {-$rail_x + 2.0}]} {$x < $rail_x - 1.0} {set x [expr {$x + 4.0}]} {
+        rect psc [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+    rect m1 -$rail_x [expr {$y - 0.2}] $rail_x [expr {$y + 0.2}]
+}
+
+# one row of a transistor with its gate pads joined at both ends
+proc leg_mos {name l width nf cy} {
+    set w [expr {$width / $nf}]
+    set pad [expr {$w / 2.0 + 0.22}]
+    set a [expr {min(1.0, $w / 2.0 - 0.22)}]
+    lassign [mos $name $l $w $nf 0 $cy] strips gates
+    foreach end {-1 1} {
+        gate_bar [lindex $gates 0] [lindex $gates end] [expr {$cy + $end * $pad}] $end
+    }
+    return [list $strips $gates $pad $a]
+}
+
+# Metal2 or Metal3 bar from strips of one parity, through the axis
+proc strip_bar {strips parity y hi dir} {
+    set xs {}
+    foreach x $strips i [lsearch -all $strips *] {
+        if {$i % 2 == $parity} {strip_via $x $y $hi $dir; lappend xs $x}
+    }
+    set x1 [expr {min([lindex $xs 0] - 0.15, -0.3)}]
+    set x2 [expr {max([lindex $xs end] + 0.15, 0.3)}]
+    rect m$hi $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# base leg
+lassign $base_leg width nf rwidth rlength
+set w [expr {$width / $nf}]
+set y [expr {-$pad - 1.1 - $w / 2.0 - 0.325}]
+lassign [leg_mos base 0.5 $width $nf $y] strips gates gpad a
+strip_bar $strips 1 [expr {$y + $a}] 3 1
+rect via3 -0.1 [expr {$y + $a - 0.1}] 0.1 [expr {$y + $a + 0.1}]
+strip_bar $strips 0 [expr {$y - $a}] 2 -1
+gate_bar [lindex $gates end] [lindex $gates end] [expr {$y + $gpad}] 1 $vbt_x
+stack [expr {$vbt_x - 0.3}] [expr {$y + $gpad - 0.105}] [expr {$vbt_x + 0.3}] [expr {$y + $gpad + 0.205}] 1 4
+set vbt_top [expr {$y + $gpad + 0.205}]
+tie_strip [expr {$y - $w / 2.0 - 0.325 - 1.0}]
+set ry [expr {$y - $w / 2.0 - 0.325 - 2.0 - $rlength / 2.0 - 0.5}]
+device base_r rppd 0 $ry w $rwidth l $rlength bar 0 guard 0
+set rpad [expr {$rlength / 2.0 + 0.28}]
+foreach x [list [expr {-$rwidth / 2.0 + 0.4}] 0 [expr {$rwidth / 2.0 - 0.4}]] {
+    rect m2 [expr {$x - 0.3}] [expr {$ry + $rpad}] [expr {$x + 0.3}] [expr {$y - $a}]
+}
+rect m2 [expr {-$rail_x - 0.2}] [expr {$ry - $rpad - 0.185}] 0 [expr {$ry - $rpad + 0.185}]
+rect via1 [expr {-$rail_x - 0.1}] [expr {$ry - $rpad - 0.1}] [expr {-$rail_x + 0.1}] [expr {$ry - $rpad + 0.1}]
+set y [expr {$ry - $rpad - 0.185}]
+
+# switched legs, largest first
+for {set bit 5} {$bit >= 0} {incr bit -1} {
+    lassign [lindex $legs $bit] switch_w switch_nf mirror_w mirror_nf rwidth rlength
+    set ws [expr {$switch_w / $switch_nf}]
+    set wm [expr {$mirror_w / $mirror_nf}]
+    tie_strip [expr {$y - 1.0}]
+    set ys [expr {$y - 2.0 - $ws / 2.0 - 0.325}]
+    lassign [leg_mos switch$bit 0.13 $switch_w $switch_nf $ys] strips gates spad a
+    strip_bar $strips 0 [expr {$ys + $a}] 3 1
+    rect via3 -0.1 [expr {$ys + $a - 0.1}] 0.1 [expr {$ys + $a + 0.1}]
+    strip_bar $strips 1 [expr {$ys - $a}] 2 -1
+    set drain_top [expr {$ys - $a}]
+    set tail_bottom [expr {$ys + $a - 0.15}]
+    gate_bar [lindex $gates 0] [lindex $gates 0] [expr {$ys + $spad}] 1 -$pin_x
+    pin c$bit m1 [expr {-$pin_x - 0.4}] [expr {$ys + $spad - 0.105}] -$pin_x [expr {$ys + $spad + 0.205}]
+    set ym [expr {$ys - $ws / 2.0 - 0.325 - 0.8 - $wm / 2.0 - 0.325}]
+    lassign [leg_mos mirror$bit 0.5 $mirror_w $mirror_nf $ym] strips gates mpad a
+    strip_bar $strips 1 [expr {$ym + $a}] 2 1
+    rect m2 -0.3 [expr {$ym + $a}] 0.3 $drain_top
+    strip_bar $strips 0 [expr {$ym - $a}] 2 -1
+    gate_bar [lindex $gates end] [lindex $gates end] [expr {$ym + $mpad}] 1 $vbt_x
+    stack [expr {$vbt_x - 0.3}] [expr {$ym + $mpad - 0.105}] [expr {$vbt_x + 0.3}] [expr {$ym + $mpad + 0.205}] 1 4
+    set vbt_bottom [expr {$ym + $mpad - 0.105}]
+    set ry [expr {$ym - $wm / 2.0 - 0.325 - 0.7 - $rlength / 2.0 - 0.5}]
+    device leg_r$bit rppd 0 $ry w $rwidth l $rlength bar 0 guard 0
+    set rpad [expr {$rlength / 2.0 + 0.28}]
+    rect m2 -0.3 [expr {$ry + $rpad}] 0.3 [expr {$ym - $a}]
+    rect m2 [expr {-$rail_x - 0.2}] [expr {$ry - $rpad - 0.185}] 0.3 [expr {$ry - $rpad + 0.185}]
+    rect via1 [expr {-$rail_x - 0.1}] [expr {$ry - $rpad - 0.1}] [expr {-$rail_x + 0.1}] [expr {$ry - $rpad + 0.1}]
+    set y [expr {$ry - $rpad - 0.185}]
+}
+rect m4 -0.5 $tail_bottom 0.5 0.15
+pin vbt m4 [expr {$vbt_x - 0.3}] $vbt_bottom [expr {$vbt_x + 0.3}] $vbt_top
+
+# vss rails with ties every 15 um, joined under the column and to the pair's ties
+set rail_bottom [expr {$y - 1.0}]
+foreach side {-1 1} {
+    set xr [expr {$side * $rail_x}]
+    rect m1 [expr {$xr - 0.2}] $rail_bottom [expr {$xr + 0.2}] 0.2
+    rect m1 [expr {min($xr, $side * $tie_x)}] -0.2 [expr {max($xr, $side * $tie_x)}] 0.2
+    for {set yt -1.0} {$yt > $rail_bottom + 1.0} {set yt [expr {$yt - 15.0}]} {
+        rect psd [expr {$xr - 0.3}] [expr {$yt - 0.6}] [expr {$xr + 0.3}] [expr {$yt + 0.6}]
+        rect psc [expr {$xr - 0.15}] [expr {$yt - 0.45}] [expr {$xr + 0.15}] [expr {$yt + 0.45}]
+    }
+}
+rect m1 -$rail_x [expr {$rail_bottom - 0.4}] $rail_x $rail_bottom
+pin vss m1 [expr {-$rail_x - 0.2}] [expr {$rail_bottom - 0.4}] [expr {-$rail_x + 0.2}] -1.0
+save lo_pair
 
 writeall force
 quit -noprompt
