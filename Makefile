@@ -31,11 +31,16 @@ $(BUILD)/stress/lo6g.spice: $(NETLISTS) $(wildcard spice/*.spice) python/lo6g/st
 	PYTHONPATH=python python3 -m lo6g.stress $(NETLISTS) $(wildcard spice/*.spice) \
 		--top lo6g --instance xdut --nodes $(STRESS_NODES) --output $@
 
+# the same from 8 ns on, for runs that start from a kick
+$(BUILD)/stress/lo6g_settled.spice: $(NETLISTS) $(wildcard spice/*.spice) python/lo6g/stress.py
+	PYTHONPATH=python python3 -m lo6g.stress $(NETLISTS) $(wildcard spice/*.spice) \
+		--top lo6g --instance xdut --nodes $(STRESS_NODES) --start 8n --output $@
+
 $(BUILD)/stress/lo_trim_bank.spice: $(BUILD)/xschem/lo_trim_bank.spice python/lo6g/stress.py
 	PYTHONPATH=python python3 -m lo6g.stress $< --top lo_trim_bank --instance xbank \
 		--nodes gp,gn,c0,c1,c2,c3,c4,c5,vcm,vdd,0 --output $@
 
-stress: $(BUILD)/stress/lo6g.spice $(BUILD)/stress/lo_trim_bank.spice
+stress: $(BUILD)/stress/lo6g.spice $(BUILD)/stress/lo6g_settled.spice $(BUILD)/stress/lo_trim_bank.spice
 
 xschem/lo_trim_bank.sch: xschem/make_trim_bank.py
 	python3 $<

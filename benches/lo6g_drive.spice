@@ -3,7 +3,10 @@
 .include mixer_lo.spice
 
 .param enabled_at_start=0 kick=0
-.func bit(n) {floor(code/2**n) - 2*floor(code/2**(n+1))}
+* A search changes the code while the tank runs: the code steps to code_second, code_third and
+* code_fourth at one, two and three step_time, which by default lie past the end of any run.
+.param code_second={code} code_third={code} code_fourth={code} step_time=1
+.func bit(n, value) {floor(value/2**n) - 2*floor(value/2**(n+1))}
 
 * supplies, macro and reference on one source
 vsupply vdd 0 {vdd}
@@ -16,12 +19,18 @@ rref vdd iref 1meg
 * enable and code from logic drivers, 1 kohm and 100 ps edges
 ven en_drive 0 pwl(0 {vdd*enabled_at_start} 1n {vdd*enabled_at_start} 1.1n {vdd})
 ren en_drive en 1k
-vc0 c0_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(0)})
-vc1 c1_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(1)})
-vc2 c2_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(2)})
-vc3 c3_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(3)})
-vc4 c4_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(4)})
-vc5 c5_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(5)})
+vc0 c0_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(0,code)} {step_time} {vdd*bit(0,code)} {step_time+0.1n} {vdd*bit(0,code_second)}
++ {2*step_time} {vdd*bit(0,code_second)} {2*step_time+0.1n} {vdd*bit(0,code_third)} {3*step_time} {vdd*bit(0,code_third)} {3*step_time+0.1n} {vdd*bit(0,code_fourth)})
+vc1 c1_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(1,code)} {step_time} {vdd*bit(1,code)} {step_time+0.1n} {vdd*bit(1,code_second)}
++ {2*step_time} {vdd*bit(1,code_second)} {2*step_time+0.1n} {vdd*bit(1,code_third)} {3*step_time} {vdd*bit(1,code_third)} {3*step_time+0.1n} {vdd*bit(1,code_fourth)})
+vc2 c2_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(2,code)} {step_time} {vdd*bit(2,code)} {step_time+0.1n} {vdd*bit(2,code_second)}
++ {2*step_time} {vdd*bit(2,code_second)} {2*step_time+0.1n} {vdd*bit(2,code_third)} {3*step_time} {vdd*bit(2,code_third)} {3*step_time+0.1n} {vdd*bit(2,code_fourth)})
+vc3 c3_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(3,code)} {step_time} {vdd*bit(3,code)} {step_time+0.1n} {vdd*bit(3,code_second)}
++ {2*step_time} {vdd*bit(3,code_second)} {2*step_time+0.1n} {vdd*bit(3,code_third)} {3*step_time} {vdd*bit(3,code_third)} {3*step_time+0.1n} {vdd*bit(3,code_fourth)})
+vc4 c4_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(4,code)} {step_time} {vdd*bit(4,code)} {step_time+0.1n} {vdd*bit(4,code_second)}
++ {2*step_time} {vdd*bit(4,code_second)} {2*step_time+0.1n} {vdd*bit(4,code_third)} {3*step_time} {vdd*bit(4,code_third)} {3*step_time+0.1n} {vdd*bit(4,code_fourth)})
+vc5 c5_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(5,code)} {step_time} {vdd*bit(5,code)} {step_time+0.1n} {vdd*bit(5,code_second)}
++ {2*step_time} {vdd*bit(5,code_second)} {2*step_time+0.1n} {vdd*bit(5,code_third)} {3*step_time} {vdd*bit(5,code_third)} {3*step_time+0.1n} {vdd*bit(5,code_fourth)})
 rc0 c0_drive c0 1k
 rc1 c1_drive c1 1k
 rc2 c2_drive c2 1k

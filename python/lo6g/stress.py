@@ -57,10 +57,12 @@ def devices(subcircuits, top, prefix, nets):
             yield from devices(subcircuits, model, f"{prefix}.{instance}", [net(node) for node in nodes])
 
 
-def measures(found):
+def measures(found, start=None):
     """A behavioural source for each device's largest terminal voltage, a measure of its peak, and their maximum.
 
-    ngspice allows fewer than 100 par() expressions in measures, so each device gets its own node instead."""
+    ngspice allows fewer than 100 par() expressions in measures, so each device gets its own node instead.
+    With start, the peaks are read from that time on, for runs that begin with a kick."""
+    window = f" from={start}" if start else ""
     lines, names, seen = [], [], set()
     for name, drain, gate, source in found:
         key = (frozenset((drain, source)), gate)
@@ -71,7 +73,7 @@ def measures(found):
         volts = {node: "0" if node in ("0", "gnd") else f"v({node})" for node in (drain, gate, source)}
         terms = [f"abs({volts[a]}-{volts[b]})" for a, b in ((gate, source), (gate, drain), (drain, source))]
         lines.append(f"b{probe} {probe} 0 v=max(max({terms[0]},{terms[1]}),{terms[2]})")
-        lines.append(f".meas tran {probe} max v({probe})")
+        lines.append(f".meas tran {probe} max v({probe}){window}")
         names.append(probe)
     if not names:
         raise NetlistError("no sg13_lv device was found")
@@ -92,11 +94,12 @@ def main(argv=None):
     parser.add_argument("--instance", required=True, help="the top's instance name in the bench, such as xdut")
     parser.add_argument("--nodes", required=True, help="the bench's nodes on the top's ports, in order, with commas")
     parser.add_argument("--output", required=True, type=Path)
+    parser.add_argument("--start", help="read the peaks from this time on, such as 8n")
     args = parser.parse_args(argv)
     try:
         subcircuits = read_subcircuits(args.netlists)
         found = list(devices(subcircuits, args.top.lower(), args.instance.lower(), [node.lower() for node in args.nodes.split(",")]))
-        lines = measures(found)
+        lines = measures(found, args.start)
     except (NetlistError, OSError) as error:
         print(f"lo6g.stress: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,28 @@
+* lo6g while a search steps the code: 32, 48, 40, 44
+.param code=32
+.include lo6g_drive.spice
+.param enabled_at_start=1 kick=1m
+.param code_second=48 code_third=40 code_fourth=44 step_time=8n
+.include ../build/stress/lo6g_settled.spice
+
+* A bit that turns off lifts its bottom plates from vss to vcm through the rhigh resistors, and
+* until they arrive the plates swing below ground. The last step is held for 8 ns, several bias
+* time constants.
+.option method=trap
+.tran 2p 32n 0 2p
+
+.meas tran low_p0 min v(xdut.xcore.xbank.plate_p0) from=8n
+.meas tran low_n0 min v(xdut.xcore.xbank.plate_n0) from=8n
+.meas tran low_p1 min v(xdut.xcore.xbank.plate_p1) from=8n
+.meas tran low_n1 min v(xdut.xcore.xbank.plate_n1) from=8n
+.meas tran low_p2 min v(xdut.xcore.xbank.plate_p2) from=8n
+.meas tran low_n2 min v(xdut.xcore.xbank.plate_n2) from=8n
+.meas tran low_p3 min v(xdut.xcore.xbank.plate_p3) from=8n
+.meas tran low_n3 min v(xdut.xcore.xbank.plate_n3) from=8n
+.meas tran low_p4 min v(xdut.xcore.xbank.plate_p4) from=8n
+.meas tran low_n4 min v(xdut.xcore.xbank.plate_n4) from=8n
+.meas tran low_p5 min v(xdut.xcore.xbank.plate_p5) from=8n
+.meas tran low_n5 min v(xdut.xcore.xbank.plate_n5) from=8n
+.meas tran plate_min_v param='min(min(min(low_p0,low_n0),min(low_p1,low_n1)),min(min(min(low_p2,low_n2),min(low_p3,low_n3)),min(min(low_p4,low_n4),min(low_p5,low_n5))))'
+.meas tran amp_v max par('v(xdut.dp)-v(xdut.dn)') from=29n to=32n
+.end
