@@ -16,20 +16,20 @@ vloads vdd_load 0 {vdd}
 iref vdd iref 100u
 rref vdd iref 1meg
 
-* enable and code from logic drivers, 1 kohm and 100 ps edges
+* enable and code from logic drivers, 1 kohm and 100 ps edges; the code is set before enable
 ven en_drive 0 pwl(0 {vdd*enabled_at_start} 1n {vdd*enabled_at_start} 1.1n {vdd})
 ren en_drive en 1k
-vc0 c0_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(0,code)} {step_time} {vdd*bit(0,code)} {step_time+0.1n} {vdd*bit(0,code_second)}
+vc0 c0_drive 0 pwl(0 {vdd*bit(0,code)} {step_time} {vdd*bit(0,code)} {step_time+0.1n} {vdd*bit(0,code_second)}
 + {2*step_time} {vdd*bit(0,code_second)} {2*step_time+0.1n} {vdd*bit(0,code_third)} {3*step_time} {vdd*bit(0,code_third)} {3*step_time+0.1n} {vdd*bit(0,code_fourth)})
-vc1 c1_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(1,code)} {step_time} {vdd*bit(1,code)} {step_time+0.1n} {vdd*bit(1,code_second)}
+vc1 c1_drive 0 pwl(0 {vdd*bit(1,code)} {step_time} {vdd*bit(1,code)} {step_time+0.1n} {vdd*bit(1,code_second)}
 + {2*step_time} {vdd*bit(1,code_second)} {2*step_time+0.1n} {vdd*bit(1,code_third)} {3*step_time} {vdd*bit(1,code_third)} {3*step_time+0.1n} {vdd*bit(1,code_fourth)})
-vc2 c2_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(2,code)} {step_time} {vdd*bit(2,code)} {step_time+0.1n} {vdd*bit(2,code_second)}
+vc2 c2_drive 0 pwl(0 {vdd*bit(2,code)} {step_time} {vdd*bit(2,code)} {step_time+0.1n} {vdd*bit(2,code_second)}
 + {2*step_time} {vdd*bit(2,code_second)} {2*step_time+0.1n} {vdd*bit(2,code_third)} {3*step_time} {vdd*bit(2,code_third)} {3*step_time+0.1n} {vdd*bit(2,code_fourth)})
-vc3 c3_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(3,code)} {step_time} {vdd*bit(3,code)} {step_time+0.1n} {vdd*bit(3,code_second)}
+vc3 c3_drive 0 pwl(0 {vdd*bit(3,code)} {step_time} {vdd*bit(3,code)} {step_time+0.1n} {vdd*bit(3,code_second)}
 + {2*step_time} {vdd*bit(3,code_second)} {2*step_time+0.1n} {vdd*bit(3,code_third)} {3*step_time} {vdd*bit(3,code_third)} {3*step_time+0.1n} {vdd*bit(3,code_fourth)})
-vc4 c4_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(4,code)} {step_time} {vdd*bit(4,code)} {step_time+0.1n} {vdd*bit(4,code_second)}
+vc4 c4_drive 0 pwl(0 {vdd*bit(4,code)} {step_time} {vdd*bit(4,code)} {step_time+0.1n} {vdd*bit(4,code_second)}
 + {2*step_time} {vdd*bit(4,code_second)} {2*step_time+0.1n} {vdd*bit(4,code_third)} {3*step_time} {vdd*bit(4,code_third)} {3*step_time+0.1n} {vdd*bit(4,code_fourth)})
-vc5 c5_drive 0 pwl(0 0 0.2n 0 0.3n {vdd*bit(5,code)} {step_time} {vdd*bit(5,code)} {step_time+0.1n} {vdd*bit(5,code_second)}
+vc5 c5_drive 0 pwl(0 {vdd*bit(5,code)} {step_time} {vdd*bit(5,code)} {step_time+0.1n} {vdd*bit(5,code_second)}
 + {2*step_time} {vdd*bit(5,code_second)} {2*step_time+0.1n} {vdd*bit(5,code_third)} {3*step_time} {vdd*bit(5,code_third)} {3*step_time+0.1n} {vdd*bit(5,code_fourth)})
 rc0 c0_drive c0 1k
 rc1 c1_drive c1 1k
