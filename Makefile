@@ -56,3 +56,21 @@ test: setup all
 signoff: setup all
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# Sweeps and crossings outside CI; their results are recorded in doc/, failures too.
+JOBS ?= 4
+ALL_CODES := $(shell seq -s, 0 63)
+.PHONY: sweeps crossings
+sweeps: setup all
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	-signoff sim signoff/lo6g.toml swing_settled --corner slow_hot,fast_cold --at code=$(ALL_CODES) \
+		-j $(JOBS) --out $(BUILD)/sweeps/swing > $(BUILD)/sweeps.log 2>&1
+	PYTHONPATH=python python3 -m lo6g.sweep_report $(BUILD)/sweeps/swing/spec/values.csv \
+		--row amplitude_code_extremes=V --row device_stress_code_extremes=V \
+		--table doc/sweeps/swing_stress.md --plot doc/sweeps/swing_stress.png
+
+CROSSINGS := slow_cold_high,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives
+crossings: setup all
+	-signoff sim doc/crossings/core.toml bias bank_ac bank swing_settled --corner $(CROSSINGS) \
+		-j $(JOBS) --out $(BUILD)/crossings/core > $(BUILD)/crossings_core.log 2>&1
+	cp $(BUILD)/crossings/core/spec/table.md doc/crossings/core_table.md

@@ -37,6 +37,23 @@ def test_known_worst_device(tmp_path):
     assert values["vmax_v"] == pytest.approx(1.3, abs=1e-6)
 
 
+def test_bulk_figures_of_their_own(tmp_path):
+    # bulk at 0: XM2's gate sits at 1.1 V over it, XM1's drain at 1.1 V and its gate at -0.3 V
+    values = simulate(tmp_path, (CASES / "stress_cell.spice").read_text(),
+                      ["va a 0 1.1", "vb b 0 -0.3", "vc c 0 0.2"])
+    assert values["vmax_gate_bulk_v"] == pytest.approx(1.1, abs=1e-6)
+    assert values["vmax_junction_v"] == pytest.approx(1.1, abs=1e-6)
+    assert values["vmax_v"] == pytest.approx(1.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("drain", [0.4, 0.9])
+def test_junction_takes_the_larger_terminal(tmp_path, drain):
+    # XM2's drain is c and its source the bulk, XM1's drain is a, so the junction peak is max(a, c)
+    values = simulate(tmp_path, (CASES / "stress_cell.spice").read_text(),
+                      [f"va a 0 {drain}", "vb b 0 0.1", f"vc c 0 {1.3 - drain}"])
+    assert values["vmax_junction_v"] == pytest.approx(max(drain, 1.3 - drain), abs=1e-6)
+
+
 def test_peak_over_time(tmp_path):
     # |Vgs| of XM2 is |v(a)|, whose peak is 0.5 + 0.8 at 1 GHz
     values = simulate(tmp_path, (CASES / "stress_cell.spice").read_text(),

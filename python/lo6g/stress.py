@@ -37,7 +37,7 @@ def read_subcircuits(paths):
 
 
 def devices(subcircuits, top, prefix, nets):
-    """(hierarchical name, drain, gate, source) of each low-voltage MOS under the top subcircuit."""
+    """(hierarchical name, drain, gate, source, bulk) of each low-voltage MOS under the top subcircuit."""
     if top not in subcircuits:
         raise NetlistError(f"no subcircuit {top}")
     ports, elements = subcircuits[top]
@@ -52,38 +52,59 @@ def devices(subcircuits, top, prefix, nets):
         if LOW_VOLTAGE.match(model):
             if len(nodes) != 4:
                 raise NetlistError(f"{prefix}.{instance} has {len(nodes)} nodes, not four")
-            yield (f"{prefix}.{instance}", *map(net, nodes[:3]))
+            yield (f"{prefix}.{instance}", *map(net, nodes))
         elif model in subcircuits:
             yield from devices(subcircuits, model, f"{prefix}.{instance}", [net(node) for node in nodes])
 
 
-def measures(found, start=None):
-    """A behavioural source for each device's largest terminal voltage, a measure of its peak, and their maximum.
+def chain(names, result, prefix):
+    """Measures that fold the named peaks into their maximum, two at a time."""
+    if len(names) == 1:
+        return [f".meas tran {result} param='{names[0]}'"]
+    lines, running = [], names[0]
+    for index, name in enumerate(names[1:], 1):
+        step = result if index == len(names) - 1 else f"{prefix}_running{index}"
+        lines.append(f".meas tran {step} param='max({running},{name})'")
+        running = step
+    return lines
 
-    ngspice allows fewer than 100 par() expressions in measures, so each device gets its own node instead.
+
+def measures(found, start=None):
+    """Behavioural sources for each device's largest voltages, a measure of each peak, and their maxima.
+
+    vmax_v is the largest |Vgs|, |Vgd| or |Vds|. vmax_gate_bulk_v (against the oxide rating) and
+    vmax_junction_v (drain and source to bulk, against the junction rating) are figures of their own.
+    ngspice allows fewer than 100 par() expressions in measures, so each device gets its own nodes instead.
     With start, the peaks are read from that time on, for runs that begin with a kick."""
     window = f" from={start}" if start else ""
-    lines, names, seen = [], [], set()
-    for name, drain, gate, source in found:
-        key = (frozenset((drain, source)), gate)
+    lines, seen = [], set()
+    names = {"stress": [], "gate_bulk": [], "junction": []}
+    for name, drain, gate, source, bulk in found:
+        key = (frozenset((drain, source)), gate, bulk)
         if key in seen:
             continue
         seen.add(key)
-        probe = "stress_" + re.sub(r"\W", "_", name)
-        volts = {node: "0" if node in ("0", "gnd") else f"v({node})" for node in (drain, gate, source)}
-        terms = [f"abs({volts[a]}-{volts[b]})" for a, b in ((gate, source), (gate, drain), (drain, source))]
-        lines.append(f"b{probe} {probe} 0 v=max(max({terms[0]},{terms[1]}),{terms[2]})")
-        lines.append(f".meas tran {probe} max v({probe}){window}")
-        names.append(probe)
-    if not names:
+        label = re.sub(r"\W", "_", name)
+        volts = {node: "0" if node in ("0", "gnd") else f"v({node})" for node in (drain, gate, source, bulk)}
+
+        def difference(a, b):
+            return f"abs({volts[a]}-{volts[b]})"
+
+        expressions = {
+            "stress": f"max(max({difference(gate, source)},{difference(gate, drain)}),{difference(drain, source)})",
+            "gate_bulk": difference(gate, bulk),
+            "junction": f"max({difference(drain, bulk)},{difference(source, bulk)})",
+        }
+        for kind, expression in expressions.items():
+            probe = f"{kind}_{label}"
+            lines.append(f"b{probe} {probe} 0 v={expression}")
+            lines.append(f".meas tran {probe} max v({probe}){window}")
+            names[kind].append(probe)
+    if not names["stress"]:
         raise NetlistError("no sg13_lv device was found")
-    running = names[0]
-    for index, name in enumerate(names[1:], 1):
-        step = "vmax_v" if index == len(names) - 1 else f"stress_running{index}"
-        lines.append(f".meas tran {step} param='max({running},{name})'")
-        running = step
-    if len(names) == 1:
-        lines.append(f".meas tran vmax_v param='{running}'")
+    lines += chain(names["stress"], "vmax_v", "stress")
+    lines += chain(names["gate_bulk"], "vmax_gate_bulk_v", "gate_bulk")
+    lines += chain(names["junction"], "vmax_junction_v", "junction")
     return lines
 
 
