@@ -61,7 +61,7 @@ def test_swapped_model_ports(tmp_path, capsys):
 
 def test_deck_with_its_own_analysis(tmp_path, capsys):
     deck = tmp_path / "with_analysis.spice"
-    text = (CASES / "tank_ideal.spice").read_text().replace("../../spice/lo_xfmr.spice", str(MODEL))
+    text = (CASES / "tank_ideal.spice").read_text().replace("../../spice/lo_xfmr.spice", f'"{MODEL}"')
     deck.write_text(text.replace(".end", ".op\n.end"))
     argv = arguments(tmp_path)
     argv[argv.index("--deck") + 1] = str(deck)
@@ -72,3 +72,19 @@ def test_missing_header(tmp_path, capsys):
     argv = arguments(tmp_path)
     argv[argv.index("--header") + 1] = str(tmp_path / "none.spice")
     fails(tmp_path, capsys, argv, "no file")
+
+
+def test_clone_with_capitals(tmp_path, capsys, monkeypatch):
+    clone = tmp_path / "Clone With Capitals"
+    (clone / "tests" / "cases").mkdir(parents=True)
+    (clone / "spice").mkdir()
+    for name in ("tank_ideal.spice", "header_typical.spice", "no_cells.spice"):
+        (clone / "tests" / "cases" / name).write_text((CASES / name).read_text())
+    (clone / "spice" / "lo_xfmr.spice").write_text(MODEL.read_text())
+    monkeypatch.chdir(clone)
+
+    code = tank.main(["--header", "tests/cases/header_typical.spice", "--netlist", "tests/cases/no_cells.spice",
+                      "--deck", "tests/cases/tank_ideal.spice", "--dir", "build/Tank Run"])
+    out, err = capsys.readouterr()
+    assert code == 0, err
+    assert figures(out)["lp_nh"] == pytest.approx(1.25, rel=0.01)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lo6g.spice import GROUND, SpiceError, run, top_nodes
+from lo6g.spice import GROUND, SpiceError, quoted, run, top_nodes
 
 START_HZ = 0.5e9
 STOP_HZ = 30e9
@@ -185,7 +185,7 @@ def sweep_netlist(netlist, port1, port2, folder, temperature=None, **options):
     """Run the two-port sweep on a netlist file whose top level holds the circuit."""
     netlist = Path(netlist).resolve()
     check_ports(top_nodes(netlist), (port1, port2))
-    body = f".include {netlist}"
+    body = f".include {quoted(netlist)}"
     if temperature is not None:
         body += f"\n.temp {temperature:g}"
     return run_sweep(body, port1, port2, folder, **options)

@@ -69,8 +69,11 @@ def run(deck, folder, name="deck", outputs=()):
     return log
 
 
+INCLUDE = re.compile(r"(?i)^(\.(?:include|inc|lib))(\s+)(?:(['\"])(.+?)\3|(\S+))(.*)$")
+
+
 def logical_lines(text):
-    """Lines with continuations joined and comments dropped, in lower case."""
+    """Lines with continuations joined and comments dropped, in lower case but for file names."""
     lines = []
     for raw in text.splitlines():
         line = re.split(r"\s;|\s\$\s|^;", raw, maxsplit=1)[0].rstrip()
@@ -81,7 +84,33 @@ def logical_lines(text):
             lines[-1] += " " + stripped[1:]
         else:
             lines.append(stripped)
-    return [line.lower() for line in lines]
+    return [_lower(line) for line in lines]
+
+
+def _lower(line):
+    # File names keep their case, because only SPICE itself is case-blind.
+    found = INCLUDE.match(line)
+    if not found:
+        return line.lower()
+    quote = found[3] or ""
+    target = found[4] if found[3] else found[5]
+    return f"{found[1].lower()}{found[2]}{quote}{target}{quote}{found[6].lower()}"
+
+
+def include_target(line):
+    """The file that an .include or .lib line names, without its quotes."""
+    found = INCLUDE.match(line.strip())
+    if not found:
+        raise SpiceError(f"no file name in {line.strip()}")
+    return found[4] if found[3] else found[5]
+
+
+def quoted(path):
+    """A path as an ngspice .include takes it, spaces and all."""
+    text = str(path)
+    if '"' in text:
+        raise SpiceError(f"ngspice can't include a path holding a double quote: {text}")
+    return f'"{text}"'
 
 
 def top_nodes(path, seen=None):
@@ -94,18 +123,22 @@ def top_nodes(path, seen=None):
     if not path.is_file():
         raise SpiceError(f"no netlist file {path}")
 
-    nodes, depth = set(), 0
+    nodes, depth, control = set(), 0, False
     for line in logical_lines(path.read_text()):
         words = line.split()
         card = words[0]
-        if card == ".subckt":
+        if card in (".control", ".endc"):
+            control = card == ".control"
+        elif control:
+            continue
+        elif card == ".subckt":
             depth += 1
         elif card == ".ends":
             depth -= 1
         elif depth:
             continue
         elif card in (".include", ".inc") and len(words) > 1:
-            nodes |= top_nodes(path.parent / words[1].strip("'\""), seen)
+            nodes |= top_nodes(path.parent / include_target(line), seen)
         elif card == ".global":
             nodes |= set(words[1:])
         elif card.startswith("."):
@@ -133,9 +166,15 @@ def absolute_includes(text, folder):
     """Rewrite relative .include and .lib paths so that the text can run from another folder."""
 
     def fix(match):
-        target = match[3]
-        if target.startswith(("/", "$")) or match[1].strip().lower() == ".lib" and not match[4].strip():
+        target = match[4] if match[3] else match[5]
+        if target.startswith(("/", "$")) or match[1].lower() == ".lib" and not match[6].strip():
             return match[0]
-        return f"{match[1]}{match[2]}{(Path(folder) / target).resolve()}{match[2]}{match[4]}"
+        return f"{match[1]}{match[2]}{quoted((Path(folder) / target).resolve())}{match[6]}"
 
-    return re.sub(r"(?im)^(\s*\.(?:include|inc|lib)\s+)(['\"]?)([^\s'\"]+)\2(.*)$", fix, text)
+    return "\n".join(_rewrite(line, fix) for line in text.split("\n"))
+
+
+def _rewrite(line, fix):
+    indent = line[:len(line) - len(line.lstrip())]
+    found = INCLUDE.match(line.strip())
+    return indent + fix(found) if found else line

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from lo6g.extract import ExtractionError, Port, check_ports, run_sweep
-from lo6g.spice import SpiceError, absolute_includes, subckt_ports, top_nodes
+from lo6g.spice import SpiceError, absolute_includes, quoted, subckt_ports, top_nodes
 
 PRIMARY = Port("dp", "dn")
 SECONDARY = Port("gp", "gn")
@@ -44,11 +44,11 @@ def measure(header, netlist, deck, folder, xfmr):
     folder = Path(folder)
 
     check_ports(top_nodes(deck), (PRIMARY, SECONDARY))
-    body = "\n".join([header_text, f".include {Path(netlist).resolve()}", circuit(deck)])
+    body = "\n".join([header_text, f".include {quoted(Path(netlist).resolve())}", circuit(deck)])
     tank = run_sweep(body, PRIMARY, SECONDARY, folder, name="tank")
     (f1, z1), (f2, z2) = tank.peaks(2)
 
-    body = "\n".join([header_text, f".include {Path(xfmr).resolve()}", xfmr_instance(xfmr)])
+    body = "\n".join([header_text, f".include {quoted(Path(xfmr).resolve())}", xfmr_instance(xfmr)])
     windings = run_sweep(body, Port("p1", "p2"), Port("s1", "s2"), folder, name="xfmr").figures(FIGURE_HZ)
 
     return {
