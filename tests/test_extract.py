@@ -65,6 +65,16 @@ def test_unequal_windings_in_both_orders(tmp_path, swapped):
     assert figures["km"] == pytest.approx(0.6, rel=1e-3)
 
 
+def test_floating_windings(tmp_path):
+    # Neither winding has a DC path to ground, as a transformer model usually comes.
+    figures = sweep_netlist(CASES / "floating_two_port.spice", Port("a", "b"), Port("c", "d"), tmp_path).figures(6e9)
+    assert figures["l1"] == pytest.approx(1.5e-9, rel=1e-3)
+    assert figures["l2"] == pytest.approx(0.8e-9, rel=1e-3)
+    assert figures["q1"] == pytest.approx(omega(6e9) * 1.5e-9 / 2, rel=1e-3)
+    assert figures["q2"] == pytest.approx(omega(6e9) * 0.8e-9 / 1, rel=1e-3)
+    assert figures["km"] == pytest.approx(0.5, rel=1e-3)
+
+
 def test_reversed_winding_turns_km_negative(tmp_path):
     figures = sweep_netlist(CASES / "coupled_unequal.spice", Port("a", "0"), Port("d", "c"), tmp_path).figures(6e9)
     assert figures["km"] == pytest.approx(-0.6, rel=1e-3)

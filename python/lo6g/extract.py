@@ -10,6 +10,10 @@ import numpy as np
 
 from lo6g.spice import GROUND, SpiceError, quoted, run, top_nodes
 
+# Each port node reaches ground through this, because a transformer model usually comes with
+# floating windings, which ngspice can't solve at DC. It is far above any winding's impedance.
+REFERENCE_OHM = 1e9
+
 START_HZ = 0.5e9
 STOP_HZ = 30e9
 POINTS = 2951
@@ -49,6 +53,12 @@ def check_ports(nodes, ports):
         raise ExtractionError(f"ports {', '.join(map(str, ports))} share a node")
 
 
+def references(*ports):
+    """A DC path to ground from every port node that is not ground already."""
+    nodes = [node for port in ports for node in (port.positive, port.negative) if node.lower() not in GROUND]
+    return [f"r_reference_{index} {node} 0 {REFERENCE_OHM:g}" for index, node in enumerate(nodes, start=1)]
+
+
 def deck(body, port1, port2, start, stop, points, files):
     """The deck that drives each port in turn with 1 A and writes both port voltages."""
     sweep = f"ac lin {points} {start:.9g} {stop:.9g}"
@@ -57,6 +67,7 @@ def deck(body, port1, port2, start, stop, points, files):
         body.rstrip(),
         f"i_port1 {port1.negative} {port1.positive} dc 0 ac 1",
         f"i_port2 {port2.negative} {port2.positive} dc 0 ac 0",
+        *references(port1, port2),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -193,7 +204,10 @@ def sweep_netlist(netlist, port1, port2, folder, temperature=None, **options):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lo6g.extract",
-                                     description="L, Q and coupling of a two-port netlist from an ngspice AC sweep.")
+                                     description="L, Q and coupling of a two-port netlist from an ngspice AC sweep.",
+                                     epilog=f"Every port node gets a {REFERENCE_OHM / 1e9:g} Gohm resistor to ground, so "
+                                            "that windings with no DC path of their own can be solved. It is far above "
+                                            "any winding's impedance and moves none of the figures.")
     parser.add_argument("netlist", help="netlist file, included as it stands (no title line is taken from it)")
     parser.add_argument("--port1", nargs=2, required=True, metavar=("POSITIVE", "NEGATIVE"))
     parser.add_argument("--port2", nargs=2, required=True, metavar=("POSITIVE", "NEGATIVE"))
