@@ -3,6 +3,7 @@
 import argparse
 import math
 import re
+import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +15,7 @@ from lo6g.spice import SpiceError, quoted, run
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
 
-# tail of lo_pair in units of 100 uA, a base leg and one leg on each code bit
+# tail of lo_pair in units of 100 uA, a base leg and one leg on each of code[0] to code[5]
 TAIL_UNIT_A = 100e-6
 TAIL_BASE_UNITS = 22
 TAIL_LEG_UNITS = (0.25, 0.5, 1, 2, 4, 8)
@@ -120,11 +121,13 @@ def read_waveform(path):
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if not lines or lines[0] != ["time", "difference"]:
         raise StepsError(f"{path} does not start with the columns time and difference")
+    if any(len(row) != 2 for row in lines[1:]):
+        raise StepsError(f"{path} must hold two finite columns")
     try:
         table = np.array([[float(word) for word in row] for row in lines[1:]])
     except ValueError:
         raise StepsError(f"{path} holds a word that is not a number") from None
-    if table.ndim != 2 or table.shape[1] != 2 or len(table) < 4 or not np.all(np.isfinite(table)):
+    if len(table) < 4 or not np.all(np.isfinite(table)):
         raise StepsError(f"{path} must hold two finite columns")
     if np.any(np.diff(table[:, 0]) <= 0):
         raise StepsError(f"{path} has times that are not increasing")
@@ -162,37 +165,54 @@ def oscillator(header_text, netlist, folder, code, deck=BENCHES / "steps_tran.sp
 
 # Bench
 
-def measure(header, netlist, folder, tank_deck, xfmr, codes=FIT_CODES):
-    for path in (header, netlist, tank_deck, xfmr):
+class _Clock:
+    """CPU seconds of each simulation, from the children's usage around it."""
+
+    def __init__(self, path):
+        self.path, self.lines = Path(path), []
+
+    def __call__(self, name, action, *arguments):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = action(*arguments)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        self.lines.append(f"{name} {seconds:.1f}")
+        self.path.write_text("\n".join(self.lines) + "\n")
+        return result
+
+
+def measure(header, netlist, folder, tank_deck, xfmr, bank_deck=BENCHES / "steps_bank.spice",
+            oscillator_deck=BENCHES / "steps_tran.spice", codes=FIT_CODES):
+    for path in (header, netlist, tank_deck, xfmr, bank_deck, oscillator_deck):
         if not Path(path).is_file():
             raise StepsError(f"no file {path}")
     header_text = Path(header).read_text()
     vdd, temperature = conditions(header_text)
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    clock = _Clock(folder / "cpu_seconds.txt")
 
-    cbank = bank_capacitance(header_text, netlist, folder / "bank")
-    peaks = tank.measure(header, netlist, tank_deck, folder / "tank", xfmr, folder / "xfmr")
+    cbank = clock("bank", bank_capacitance, header_text, netlist, folder / "bank", bank_deck)
+    peaks = clock("tank", tank.measure, header, netlist, tank_deck, folder / "tank", xfmr, folder / "xfmr")
     lp, ls, km = peaks["lp_nh"] * 1e-9, peaks["ls_nh"] * 1e-9, peaks["km"]
     cp, _ = fit.primary_from_peaks(lp, ls, km, peaks["f1_ghz"] * 1e9, peaks["f2_ghz"] * 1e9)
 
-    runs, readings = [], {}
+    runs, settle = [], []
     for code in codes:
-        reading = oscillator(header_text, netlist, folder / f"code_{code:02d}", code)
-        readings[code] = reading
+        reading = clock(f"code_{code:02d}", oscillator, header_text, netlist, folder / f"code_{code:02d}", code,
+                        oscillator_deck)
         runs.append(fit.Run(code, reading.frequency, vdd, temperature))
+        settle.append(reading.settle_pct)
     fit.write_runs(runs, folder / "runs.txt")
 
     itail = np.array([tail_current(code) for code in range(fit.CODES)])
     result = fit.fit(lp, ls, km, cbank, itail, runs, cp=cp)
     result.model.write(folder / "model.txt")
-    frequencies = result.model.frequencies(vdd, temperature)
-    step = fit.steps(frequencies)
+    step = fit.steps(result.model.frequencies(vdd, temperature))
 
-    figures = {
+    return {
         "max_step_mhz": float(np.max(step)) / 1e6,
         "min_step_mhz": float(np.min(step)) / 1e6,
-        "f_code0_ghz": frequencies[0] / 1e9,
-        "f_code63_ghz": frequencies[-1] / 1e9,
         "fit_residual_mhz": result.residual_max / 1e6,
         "lp_nh": lp * 1e9,
         "ls_nh": ls * 1e9,
@@ -200,9 +220,8 @@ def measure(header, netlist, folder, tank_deck, xfmr, codes=FIT_CODES):
         "cp_ff": result.model.cp * 1e15,
         "cs0_ff": result.model.cs0 * 1e15,
         "ki_ff_per_ma": result.model.ki * 1e12,
-        "settle_max_pct": max(reading.settle_pct for reading in readings.values()),
+        "settle_max_pct": max(settle),
     }
-    return figures
 
 
 def main(argv=None):
@@ -213,12 +232,16 @@ def main(argv=None):
     parser.add_argument("--header", required=True, help="models, .temp and .param vdd of the corner")
     parser.add_argument("--netlist", required=True, help="leaf cells")
     parser.add_argument("--dir", required=True, help="run folder")
-    parser.add_argument("--tank-deck", default=str(BENCHES / "tank.spice"), help="the tank circuit for Cp")
+    parser.add_argument("--tank-deck", default=str(BENCHES / "tank.spice"), help="the tank circuit, for Cp")
+    parser.add_argument("--bank-deck", default=str(BENCHES / "steps_bank.spice"), help="the bank circuit")
+    parser.add_argument("--oscillator-deck", default=str(BENCHES / "steps_tran.spice"),
+                        help="the oscillator circuit, with nodes dp dn and .param code")
     parser.add_argument("--xfmr", default="spice/lo_xfmr.spice", help="the transformer model")
     arguments = parser.parse_args(argv)
 
     try:
-        figures = measure(arguments.header, arguments.netlist, arguments.dir, arguments.tank_deck, arguments.xfmr)
+        figures = measure(arguments.header, arguments.netlist, arguments.dir, arguments.tank_deck, arguments.xfmr,
+                          arguments.bank_deck, arguments.oscillator_deck)
     except (SpiceError, fit.FitError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -36,7 +36,7 @@ def xfmr_instance(xfmr):
     return "x_xfmr " + " ".join(XFMR_NODES[port] for port in ports) + " lo_xfmr"
 
 
-def measure(header, netlist, deck, folder, xfmr):
+def measure(header, netlist, deck, folder, xfmr, xfmr_folder=None):
     for path in (header, netlist, deck, xfmr):
         if not Path(path).is_file():
             raise ExtractionError(f"no file {path}")
@@ -49,7 +49,7 @@ def measure(header, netlist, deck, folder, xfmr):
     (f1, z1), (f2, z2) = tank.peaks(2)
 
     body = "\n".join([header_text, f".include {quoted(Path(xfmr).resolve())}", xfmr_instance(xfmr)])
-    windings = run_sweep(body, Port("p1", "p2"), Port("s1", "s2"), folder, name="xfmr").figures(FIGURE_HZ)
+    windings = run_sweep(body, Port("p1", "p2"), Port("s1", "s2"), xfmr_folder or folder, name="xfmr").figures(FIGURE_HZ)
 
     return {
         "peak_ratio": f2 / f1,

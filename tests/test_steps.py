@@ -1,0 +1,156 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lo6g import steps
+from lo6g.steps import StepsError
+
+CASES = Path(__file__).parent / "cases"
+HEADER = (CASES / "header_typical.spice").read_text()
+NO_CELLS = CASES / "no_cells.spice"
+
+
+@pytest.mark.parametrize("code, milliamps", [(0, 2.2), (1, 2.225), (2, 2.25), (32, 3.0), (31, 2.975), (63, 3.775)])
+def test_tail_current(code, milliamps):
+    assert steps.tail_current(code) == pytest.approx(milliamps * 1e-3, rel=1e-12)
+
+
+def test_conditions_from_header():
+    assert steps.conditions("* corner\n.lib models.lib mos_ss\n.temp -40\n.param vdd=1.08\n") == (1.08, -40.0)
+    assert steps.conditions(HEADER) == (1.2, 27.0)
+
+
+@pytest.mark.parametrize("header, missing", [(".temp 27\n", ".param vdd"), (".param vdd=1.2\n", ".temp")])
+def test_header_without_conditions(header, missing):
+    with pytest.raises(StepsError, match=missing):
+        steps.conditions(header)
+
+
+# Frequency reading
+
+def sine(frequency, amplitude, stop=8e-9, step=0.8e-12):
+    time = np.arange(0, stop, step)
+    return time, amplitude(time) * np.sin(2 * math.pi * frequency * time + 0.3)
+
+
+def test_steady_sine():
+    reading = steps.read_frequency(*sine(6.1e9, lambda time: 0.9 + 0 * time))
+    assert reading.frequency == pytest.approx(6.1e9, rel=1e-6)
+    assert reading.amplitude == pytest.approx(0.9, rel=1e-3)
+    assert reading.settle_pct < 0.01
+    assert reading.start == pytest.approx(8e-9 - 20 / 6.1e9, abs=1 / 6.1e9)
+
+
+def test_growing_sine():
+    # The swing grows by 3 % over the last 20 cycles.
+    reading = steps.read_frequency(*sine(5.5e9, lambda time: 0.9 * (1 + 0.03 * time / (20 / 5.5e9))))
+    assert reading.frequency == pytest.approx(5.5e9, rel=1e-5)
+    assert reading.settle_pct == pytest.approx(100 * 0.03 * 19 / 20 / (1 + 0.03 * 8e-9 * 5.5e9 / 20), rel=0.05)
+
+
+def test_too_few_cycles():
+    with pytest.raises(StepsError, match="fewer than the 20"):
+        steps.read_frequency(*sine(1e9, lambda time: 1 + 0 * time, stop=10e-9))
+
+
+def write_waveform(path, rows, header="time difference"):
+    path.write_text(header + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    return path
+
+
+def test_waveform_read(tmp_path):
+    time, voltage = steps.read_waveform(write_waveform(tmp_path / "tran.dat", [("0", "0"), ("1e-12", "0.1"),
+                                                                                ("2e-12", "0.2"), ("3e-12", "0.1")]))
+    assert list(voltage) == [0, 0.1, 0.2, 0.1]
+
+
+@pytest.mark.parametrize("rows, header, message", [
+    ([("0", "0"), ("1e-12", "0.1"), ("2e-12", "0.x"), ("3e-12", "0")], "time difference", "not a number"),
+    ([("0", "0"), ("2e-12", "0.1"), ("1e-12", "0.2"), ("3e-12", "0")], "time difference", "not increasing"),
+    ([("0", "0"), ("1e-12", "0.1"), ("2e-12",), ("3e-12", "0")], "time difference", "two finite columns"),
+    ([("0", "0"), ("1e-12", "0.1"), ("2e-12", "0.2"), ("3e-12", "0")], "time v(dp)", "columns time and difference"),
+])
+def test_garbled_waveform(tmp_path, rows, header, message):
+    with pytest.raises(StepsError, match=message):
+        steps.read_waveform(write_waveform(tmp_path / "tran.dat", rows, header))
+
+
+def test_missing_waveform(tmp_path):
+    with pytest.raises(StepsError, match="no waveform file"):
+        steps.read_waveform(tmp_path / "tran.dat")
+
+
+# Bank file
+
+def write_bank(path, rows):
+    path.write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows))
+    return path
+
+
+def bank_rows(capacitance, frequency=6e9):
+    return [(frequency, 1e-6, 2 * math.pi * frequency * value) for value in capacitance]
+
+
+def test_bank_read(tmp_path):
+    capacitance = 400e-15 + 4e-15 * np.arange(64)
+    found = steps.read_bank(write_bank(tmp_path / "bank.dat", bank_rows(capacitance)))
+    assert found == pytest.approx(capacitance, rel=1e-8)
+
+
+@pytest.mark.parametrize("rows, message", [
+    (bank_rows(400e-15 + 4e-15 * np.arange(63)), "holds 63 rows"),
+    (bank_rows(400e-15 + 4e-15 * np.arange(64), frequency=5e9), "not taken at 6e"),
+    (bank_rows(-4e-15 * np.arange(64)), "not capacitive"),
+    ([row[:2] for row in bank_rows(400e-15 + 4e-15 * np.arange(64))], "every row"),
+])
+def test_garbled_bank(tmp_path, rows, message):
+    with pytest.raises(StepsError, match=message):
+        steps.read_bank(write_bank(tmp_path / "bank.dat", rows))
+
+
+def test_missing_bank(tmp_path):
+    with pytest.raises(StepsError, match="no bank file"):
+        steps.read_bank(tmp_path / "bank.dat")
+
+
+# ngspice runs on stand-ins
+
+def test_bank_stand_in(tmp_path):
+    found = steps.bank_capacitance(HEADER, NO_CELLS, tmp_path, CASES / "bank_stand_in.spice")
+    assert found == pytest.approx(100e-15 + 4e-15 * np.arange(64), rel=1e-6)
+
+
+@pytest.mark.parametrize("code", [0, 2])
+def test_lc_ring(tmp_path, code):
+    exact = 1 / (2 * math.pi * math.sqrt(1e-9 * (703.6e-15 + 100e-15 * code)))
+    reading = steps.oscillator(HEADER, NO_CELLS, tmp_path, code, CASES / "lc_ring.spice")
+    # The trapezoidal rule reads an LC low by (wh)^2/12, 0.45 MHz at 6 GHz and the 0.8 ps step.
+    trapezoidal = exact * (1 - (2 * math.pi * exact * 0.8e-12) ** 2 / 12)
+    assert reading.frequency == pytest.approx(trapezoidal, abs=0.02e6)
+    assert reading.settle_pct < 0.1
+
+
+def test_swing_not_settled(tmp_path):
+    with pytest.raises(StepsError, match="moved by"):
+        steps.oscillator(HEADER, NO_CELLS, tmp_path, 0, CASES / "lc_lossy.spice")
+
+
+# Command line
+
+def test_missing_header(tmp_path, capsys):
+    code = steps.main(["--header", str(tmp_path / "none.spice"), "--netlist", str(NO_CELLS), "--dir", str(tmp_path)])
+    out, err = capsys.readouterr()
+    assert code != 0 and out == ""
+    assert "no file" in err and err.count("\n") == 1
+
+
+def test_header_without_supply(tmp_path, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* no supply\n.temp 27\n")
+    code = steps.main(["--header", str(header), "--netlist", str(NO_CELLS), "--dir", str(tmp_path / "run"),
+                       "--xfmr", str(Path(__file__).parent.parent / "spice" / "lo_xfmr.spice")])
+    out, err = capsys.readouterr()
+    assert code != 0 and out == ""
+    assert ".param vdd" in err
