@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from lo6g import steps
+from lo6g.spice import SpiceError
 from lo6g.steps import StepsError
 
 CASES = Path(__file__).parent / "cases"
@@ -130,6 +131,13 @@ def test_lc_ring(tmp_path, code):
     trapezoidal = exact * (1 - (2 * math.pi * exact * 0.8e-12) ** 2 / 12)
     assert reading.frequency == pytest.approx(trapezoidal, abs=0.02e6)
     assert reading.settle_pct < 0.1
+
+
+def test_initial_condition_on_a_missing_node(tmp_path):
+    deck = tmp_path / "lc_ring.spice"
+    deck.write_text((CASES / "lc_ring.spice").read_text().replace(".end", ".ic v(xcore.xpair.tail)=0.58\n.end"))
+    with pytest.raises(SpiceError, match="IC on non-existent node"):
+        steps.oscillator(HEADER, NO_CELLS, tmp_path / "run", 0, deck)
 
 
 def test_swing_not_settled(tmp_path):

@@ -15,7 +15,7 @@ FAILURE = re.compile(
     r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error"
     r"|Timestep too small|no such command|is not a valid .* line, ignored|^\s*Undefined parameter"
     r"|Unable to open|can't find model|unknown subckt|singular matrix|source stepping failed"
-    r"|^\s*Too (few|many) parameters",
+    r"|^\s*Too (few|many) parameters|IC on non-existent node",
     re.IGNORECASE,
 )
 

@@ -143,7 +143,7 @@ class Reading:
 
 
 def read_frequency(time, voltage, cycles=CYCLES):
-    """Frequency over the last cycles rising zero crossings, and how far the swing moved over them."""
+    """Frequency over the last cycles (rising zero crossings), and how far the swing moved over them."""
     below = np.nonzero((voltage[:-1] < 0) & (voltage[1:] >= 0))[0]
     crossings = time[below] - voltage[below] * (time[below + 1] - time[below]) / (voltage[below + 1] - voltage[below])
     if len(crossings) < cycles + 1:
