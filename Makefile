@@ -31,11 +31,16 @@ $(BUILD)/stress/lo6g.spice: $(NETLISTS) $(wildcard spice/*.spice) python/lo6g/st
 	PYTHONPATH=python python3 -m lo6g.stress $(NETLISTS) $(wildcard spice/*.spice) \
 		--top lo6g --instance xdut --nodes $(STRESS_NODES) --output $@
 
+# the same from 8 ns on, for runs that start from a kick
+$(BUILD)/stress/lo6g_settled.spice: $(NETLISTS) $(wildcard spice/*.spice) python/lo6g/stress.py
+	PYTHONPATH=python python3 -m lo6g.stress $(NETLISTS) $(wildcard spice/*.spice) \
+		--top lo6g --instance xdut --nodes $(STRESS_NODES) --start 8n --output $@
+
 $(BUILD)/stress/lo_trim_bank.spice: $(BUILD)/xschem/lo_trim_bank.spice python/lo6g/stress.py
 	PYTHONPATH=python python3 -m lo6g.stress $< --top lo_trim_bank --instance xbank \
 		--nodes gp,gn,c0,c1,c2,c3,c4,c5,vcm,vdd,0 --output $@
 
-stress: $(BUILD)/stress/lo6g.spice $(BUILD)/stress/lo_trim_bank.spice
+stress: $(BUILD)/stress/lo6g.spice $(BUILD)/stress/lo6g_settled.spice $(BUILD)/stress/lo_trim_bank.spice
 
 xschem/lo_trim_bank.sch: xschem/make_trim_bank.py
 	python3 $<
@@ -51,4 +56,22 @@ test: setup all
 signoff: setup all
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# Sweeps and crossings outside CI; their results are recorded in doc/, failures too.
+JOBS ?= 4
+ALL_CODES := $(shell seq -s, 0 63)
+.PHONY: sweeps crossings
+sweeps: setup all
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	-signoff sim signoff/lo6g.toml swing_settled --corner slow_hot,fast_cold --at code=$(ALL_CODES) \
+		-j $(JOBS) --out $(BUILD)/sweeps/swing > $(BUILD)/sweeps.log 2>&1
+	PYTHONPATH=python python3 -m lo6g.sweep_report $(BUILD)/sweeps/swing/spec/values.csv \
+		--row amplitude_code_extremes=V --row device_stress_code_extremes=V \
+		--table doc/sweeps/swing_stress.md --plot doc/sweeps/swing_stress.png
+
+CROSSINGS := slow_cold_high,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives
+crossings: setup all
+	-signoff sim doc/crossings/core.toml bias bank_ac bank swing_settled --corner $(CROSSINGS) \
+		-j $(JOBS) --out $(BUILD)/crossings/core > $(BUILD)/crossings_core.log 2>&1
+	cp $(BUILD)/crossings/core/spec/table.md doc/crossings/core_table.md
 include layout/layout.mk
