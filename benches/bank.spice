@@ -36,9 +36,9 @@ xbank gp gn c0 c1 c2 c3 c4 c5 vcm vdd 0 lo_trim_bank
 .tran 1p 6n 0 1p
 
 * lowest bottom plate, off bits forward-bias their switches below about -0.3 V
-.meas tran plate_low_p0 min v(xbank.plate_p0) from=3n to=6n
-.meas tran plate_low_p5 min v(xbank.plate_p5) from=3n to=6n
-.meas tran plate_low_n0 min v(xbank.plate_n0) from=3n to=6n
-.meas tran plate_low_n5 min v(xbank.plate_n5) from=3n to=6n
+.meas tran plate_low_p0 min v(xbank.plate_p0_0) from=3n to=6n
+.meas tran plate_low_p5 min v(xbank.plate_p5_0) from=3n to=6n
+.meas tran plate_low_n0 min v(xbank.plate_n0_0) from=3n to=6n
+.meas tran plate_low_n5 min v(xbank.plate_n5_0) from=3n to=6n
 .meas tran plate_min_v param='min(min(plate_low_p0,plate_low_n0),min(plate_low_p5,plate_low_n5))'
 .end

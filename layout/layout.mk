@@ -28,3 +28,9 @@ $(LAYOUT_BUILD)/lo_bank_unit.spice: $(BUILD)/xschem/lo_trim_bank.spice
 	  grep -E '^X(CP|CN|MS|RP|RN)0_0 ' $< | sed -E 's/^(X[A-Z]+)0_0/\1/; s/\bplate_(p|n)0(_0)?\b/plate_\1/g; s/\bc0\b/c/g; s/\bbias0\b/bias/g'; \
 	  echo ".ends"; } > $@
 	@test $$(grep -c '^X' $@) -eq 5 || { echo "no unit 0_0 in $<"; rm -f $@; exit 1; }
+
+# lo6g_core's LVS reads the netlists of lo_pair and lo_trim_bank and the GDS of both
+.PHONY: core-signoff
+core-signoff: netlists layout
+	signoff run signoff/lo6g_core.toml -j 2
+signoff: layout

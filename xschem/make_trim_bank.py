@@ -56,21 +56,23 @@ def main():
 
     for bit in range(BITS):
         y = 500 * bit
-        plus, minus, bias = f"plate_p{bit}", f"plate_n{bit}", f"bias{bit}"
+        bias = f"bias{bit}"
         lines.append(text(f"bit {bit}, {2 ** bit} units", 0, y - 80, 0.3))
         parts.append(pmos(f"MP{bit}", -500, y, "vcm", f"c{bit}", bias, f"{INVERTER_WIDTH_UM}u"))
         parts.append(nmos(f"MN{bit}", -500, y + 100, bias, f"c{bit}", "vss", f"{INVERTER_WIDTH_UM}u"))
         for unit in range(2 ** bit):
             x = 100 + 200 * unit
             name = f"{bit}_{unit}"
+            plus, minus = f"plate_p{name}", f"plate_n{name}"
             parts.append(mim(f"CP{name}", x, y, "gp", plus, UNIT_MIM_UM))
             parts.append(mim(f"CN{name}", x + 60, y, "gn", minus, UNIT_MIM_UM))
             parts.append(nmos(f"MS{name}", x + 100, y + 130, plus, f"c{bit}", minus, f"{SWITCH_WIDTH_UM:g}u", fingers=SWITCH_FINGERS))
             parts.append(rhigh(f"RP{name}", x + 20, y + 260, plus, bias, BIAS_UNIT_WIDTH_UM))
             parts.append(rhigh(f"RN{name}", x + 80, y + 260, minus, bias, BIAS_UNIT_WIDTH_UM))
-    lines.append(text("unit: 2.8 um MIM each side, 3.6 fF step; 7 um switch for Q 40 at slow and 1.08 V", 0, -200))
+    lines.append(text("unit: 3.05 um MIM each side; 15 um switch in four fingers for Q 40 at slow and 1.08 V", 0, -200))
     lines.append(text("inverter from vcm to vss biases off plates at vcm and on plates at vss", -520, -200))
     lines.append(text("each unit has its own pair of rhigh bias resistors, so every part of a bit scales with it", -320, -160))
+    lines.append(text("each unit has its own plate nodes, as each drawn tile has", -320, -120))
 
     for part in parts:
         lines.append(part[0])
