@@ -99,7 +99,8 @@ proc tile {name dummy} {
     global resistor_bottom tile_bottom bus_inner
     load $name
     box values 0 0 0 0
-    device switch sg13_lv_nmos 0 0 w $finger_width l 0.13 nf $switch_fingers viasrc 0 viadrn 0 viagate 0 metal_surround 0 diffcov 95
+    # contacts only in the middle here; each strip gets the rest at one end below
+    device switch sg13_lv_nmos 0 0 w $finger_width l 0.13 nf $switch_fingers viasrc 0 viadrn 0 viagate 0 metal_surround 0 diffcov 5
     # gate pads joined at both ends, the bottom one down the axis to the channel
     set gate_x [expr {($switch_fingers - 1) * $finger_pitch / 2.0 + 0.215}]
     foreach end {-1 1} {
@@ -108,15 +109,24 @@ proc tile {name dummy} {
     }
     rect via1 -0.1 [expr {-$gate_pad - 0.1}] 0.1 [expr {-$gate_pad + 0.1}]
     rect m2 -0.1 $tile_bottom 0.1 [expr {-$gate_pad + 0.15}]
-    # Metal1 no wider than the strips' contacts, to keep the strips' coupling down; ends
-    # and via landings get their enclosure here
+    # Contacts and Metal1 of plate_p's strips in their upper half, of plate_n's in their
+    # lower half, so that neighbouring strips' Metal1 runs side by side only in the middle.
+    # Side by side over the whole finger they coupled the plates by 1.5 fF a unit.
     set first [expr {-$switch_fingers * $finger_pitch / 2.0}]
+    set contact_end [expr {$strip_top - 0.09}]
+    # the generator's middle contacts end at 0.36 um; ours start a contact space beyond,
+    # so that the two cells' contact grids never merge into a bar, and Metal1 bridges the gap
+    set contact_middle 0.54
     foreach side {-1 1} part {p n} {
         # strips of this side, the Metal2 bar that joins them, on to the stack
         set yb [expr {-$side * ($strip_top - 0.45)}]
         for {set strip 0} {$strip <= $switch_fingers} {incr strip} {
             if {($strip % 2 == 0) == ($side < 0)} {
                 set x [expr {$first + $strip * $finger_pitch}]
+                rect ndc [expr {$x - 0.08}] [expr {min(-$side * $contact_middle, -$side * $contact_end)}] \
+                    [expr {$x + 0.08}] [expr {max(-$side * $contact_middle, -$side * $contact_end)}]
+                rect m1 [expr {$x - 0.08}] [expr {min(-$side * 0.3, -$side * 0.6)}] \
+                    [expr {$x + 0.08}] [expr {max(-$side * 0.3, -$side * 0.6)}]
                 rect m1 [expr {$x - 0.15}] [expr {$yb - 0.15}] [expr {$x + 0.15}] [expr {$yb + 0.15}]
                 rect via1 [expr {$x - 0.1}] [expr {$yb - 0.1}] [expr {$x + 0.1}] [expr {$yb + 0.1}]
             }
