@@ -34,3 +34,14 @@ $(LAYOUT_BUILD)/lo_bank_unit.spice: $(BUILD)/xschem/lo_trim_bank.spice
 core-signoff: netlists layout
 	signoff run signoff/lo6g_core.toml -j 2
 signoff: layout
+
+# the project's own LU.b and wide-metal measures on the drawn core; a negative margin fails
+.PHONY: layout-rules
+layout-rules: $(LAYOUT_BUILD)/lo_pair.gds $(LAYOUT_BUILD)/lo_trim_bank.gds
+	@for cell in lo_pair lo_trim_bank; do \
+		$(PYTHON_EXE) layout/rule_margins.py $(LAYOUT_BUILD)/$$cell.gds > $(LAYOUT_BUILD)/$$cell.margins || exit 1; \
+		sed "s/^/$$cell: /" $(LAYOUT_BUILD)/$$cell.margins; \
+		awk -v cell=$$cell '$$3 < 0 {print cell ": " $$1 " below zero"; bad = 1} END {exit bad}' \
+			$(LAYOUT_BUILD)/$$cell.margins || exit 1; \
+	done
+signoff: layout-rules
