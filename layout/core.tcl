@@ -343,13 +343,15 @@ pin vcm m2 [expr {$inverter_x + 4.3}] $y0 [expr {$inverter_x + 4.7}] $y1
 pin vdd m2 [expr {$inverter_x + 5.0}] $y0 [expr {$inverter_x + 5.4}] $y1
 
 # gp and gn: a TopMetal2 bus over and under each row of MIMs, collected on the left and
-# right, point-symmetric like the bit map
+# right. The bus over a row runs beside the next row's channel and takes the tile's
+# three-strip side, so gp and gn take turns over it from row to row.
 set gp_x [expr {$left_edge - 4.0}]
 set gn_x [expr {$right_edge + 4.0}]
 for {set row 0} {$row < $rows} {incr row} {
     set y [expr {$row * $pitch_y}]
-    rect m7 [expr {$gp_x - 2.0}] [expr {$y + $bus_inner}] [expr {($columns - 0.5) * $pitch_x}] [expr {$y + $bus_outer}]
-    rect m7 [expr {-0.5 * $pitch_x}] [expr {$y - $bus_outer}] [expr {$gn_x + 2.0}] [expr {$y - $bus_inner}]
+    set over [expr {$row % 2 ? -1 : 1}]
+    rect m7 [expr {$gp_x - 2.0}] [expr {$y + $over * $bus_inner}] [expr {($columns - 0.5) * $pitch_x}] [expr {$y + $over * $bus_outer}]
+    rect m7 [expr {-0.5 * $pitch_x}] [expr {$y - $over * $bus_outer}] [expr {$gn_x + 2.0}] [expr {$y - $over * $bus_inner}]
 }
 # fixed MIM centred above the array, top plate to gp, bottom plate to gn through a tab
 set fixed_plate [expr {$fixed_mim + 1.2}]
