@@ -45,3 +45,11 @@ layout-rules: $(LAYOUT_BUILD)/lo_pair.gds $(LAYOUT_BUILD)/lo_trim_bank.gds
 			$(LAYOUT_BUILD)/$$cell.margins || exit 1; \
 	done
 signoff: layout-rules
+
+# views of the drawn cells for doc/layout.md, committed with this generator
+LAYOUT_IMAGES := $(LAYOUT_CELLS:%=doc/layout/%.png)
+.PHONY: layout-images
+layout-images: $(LAYOUT_IMAGES)
+doc/layout/%.png: $(LAYOUT_BUILD)/%.gds layout/snapshots.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/snapshots.py $< $@
