@@ -289,7 +289,7 @@ for {set row -1} {$row <= $rows} {incr row} {
             set bit [lindex $bit_map [expr {$rows - 1 - $row}] $column]
         }
         set x [expr {$column * $pitch_x}]
-        # odd columns mirrored, so each bit has as many plate_p strips on gp's side as on gn's
+        # odd columns mirrored, so each bit has as many tiles with their three-strip side left as right
         set orient {}
         if {$column % 2} {set orient h}
         if {$bit eq "d" || $bit eq "s"} {
