@@ -11,18 +11,18 @@
 .option method=trap
 .tran 2p 32n 0 2p
 
-.meas tran low_p0 min v(xdut.xcore.xbank.plate_p0) from=8n
-.meas tran low_n0 min v(xdut.xcore.xbank.plate_n0) from=8n
-.meas tran low_p1 min v(xdut.xcore.xbank.plate_p1) from=8n
-.meas tran low_n1 min v(xdut.xcore.xbank.plate_n1) from=8n
-.meas tran low_p2 min v(xdut.xcore.xbank.plate_p2) from=8n
-.meas tran low_n2 min v(xdut.xcore.xbank.plate_n2) from=8n
-.meas tran low_p3 min v(xdut.xcore.xbank.plate_p3) from=8n
-.meas tran low_n3 min v(xdut.xcore.xbank.plate_n3) from=8n
-.meas tran low_p4 min v(xdut.xcore.xbank.plate_p4) from=8n
-.meas tran low_n4 min v(xdut.xcore.xbank.plate_n4) from=8n
-.meas tran low_p5 min v(xdut.xcore.xbank.plate_p5) from=8n
-.meas tran low_n5 min v(xdut.xcore.xbank.plate_n5) from=8n
+.meas tran low_p0 min v(xdut.xcore.xbank.plate_p0_0) from=8n
+.meas tran low_n0 min v(xdut.xcore.xbank.plate_n0_0) from=8n
+.meas tran low_p1 min v(xdut.xcore.xbank.plate_p1_0) from=8n
+.meas tran low_n1 min v(xdut.xcore.xbank.plate_n1_0) from=8n
+.meas tran low_p2 min v(xdut.xcore.xbank.plate_p2_0) from=8n
+.meas tran low_n2 min v(xdut.xcore.xbank.plate_n2_0) from=8n
+.meas tran low_p3 min v(xdut.xcore.xbank.plate_p3_0) from=8n
+.meas tran low_n3 min v(xdut.xcore.xbank.plate_n3_0) from=8n
+.meas tran low_p4 min v(xdut.xcore.xbank.plate_p4_0) from=8n
+.meas tran low_n4 min v(xdut.xcore.xbank.plate_n4_0) from=8n
+.meas tran low_p5 min v(xdut.xcore.xbank.plate_p5_0) from=8n
+.meas tran low_n5 min v(xdut.xcore.xbank.plate_n5_0) from=8n
 .meas tran plate_min_v param='min(min(min(low_p0,low_n0),min(low_p1,low_n1)),min(min(min(low_p2,low_n2),min(low_p3,low_n3)),min(min(low_p4,low_n4),min(low_p5,low_n5))))'
 .meas tran amp_v max par('v(xdut.dp)-v(xdut.dn)') from=29n to=32n
 .end

@@ -31,6 +31,9 @@ xprescaler gp gn vbn vcm div_out vdd 0 lo_prescaler
 xmixer lop lon vdd 0 mixer_lo
 itest tank_n tank_p dc 0 ac 1
 
+* KLU gives wrong .noise results
+.option sparse
+
 * circuit temperature in kelvin
 btemperature kelvin 0 v={temper + 273.15}
 

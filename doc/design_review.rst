@@ -22,13 +22,10 @@ First review
      - high
      - The tank resistance spans about 3 to 1 over code, corner and temperature, so no fixed
        tail current keeps the swing between 0.6 V and the 1.5 V stress limit.
-     - lo_pair has a base leg of 24 units of 100 uA and legs of 4 and 7 units switched by
-       code[4] and code[5] (2.4, 2.8, 3.1 and 3.5 mA). The pair is 30 um wide so the legs stay
-       in saturation at slow_hot and 1.08 V.
+     - lo_pair's tail grows with the code in a base leg and six binary legs (DR10). The pair is
+       30 um wide so the legs stay in saturation at slow_hot and 1.08 V.
      - Rows amplitude and device_stress at codes 0 and 63, and the project rows
-       amplitude_tail_boundaries and device_stress_tail_boundaries at codes 15, 16, 31, 32, 47
-       and 48, at every corner. The steps bench with transistor runs at each boundary is still
-       to come.
+       amplitude_code_extremes and device_stress_code_extremes at every corner.
    * - DR2
      - high
      - The plan's range table did not follow from its own capacitances, and a single-LC scaling
@@ -37,14 +34,14 @@ First review
        (lo6g.budget) and an AC run of one unit (3.6 fF step, Q 40 at slow and 1.08 V). The
        fixed MIMs were then moved so that X = LsCs/LpCp is about 3.4 at mid-code.
      - Rows trim_range_low and trim_range_high at every corner; pytest known-answer cases of
-       lo6g.budget. The fast corners still miss trim_range_low (see pending).
+       lo6g.budget. The bank was sized again after the corners were measured (DR11, DR12).
    * - DR3
      - high
      - Off bottom plates swing about 0.8 of the gate swing, so a pull-up to vdd overstresses an
        off switch and a pull-down to vss forward-biases its junctions.
      - Each bit has an inverter between vcm and vss that drives the rhigh bias resistors of its
        units, so on plates sit at vss and off plates at vcm. Each unit has its own resistor pair,
-       so the steps stay equal (3.665 fF at typical).
+       so the steps stay equal.
      - Project rows bank_stress and bank_plate_low at codes 0 and 63 at every corner (bank
        bench, 0.85 V peak on each gate), bank_unit_q at the slow corners and bank_step_spread
        (bank_ac bench), and the planted fault bank_pullup_to_vdd.
@@ -61,14 +58,17 @@ First review
    * - DR5
      - high
      - A drawn cell is simulated as its schematic unless it has a layout key.
-     - Not built yet. The drawn core comes with its layout keys and signoff/lo6g_core.toml.
-     - To come with the layout.
+     - lo_pair and lo_trim_bank are drawn, have layout and extracted keys in signoff/lo6g.toml,
+       and their wiring estimates left lo_core.
+     - signoff/lo6g_core.toml (DRC, LVS, extraction, a row on each block alone) and every row
+       of lo6g.toml, which simulate the extracted core.
    * - DR6
      - medium
      - A single-LC model fitted at two codes leaves about 3 MHz of form error, and a
        least-squares fit accepts input that cannot determine it.
-     - Not built yet. The coupled-tank function that the model will use exists in lo6g.budget.
-     - To come with the model (pending key model).
+     - The fit (lo6g.fit) uses the coupled-tank form of DR13 and refuses input that cannot
+       determine it. The SystemVerilog model is not built yet.
+     - Pytest cases of lo6g.fit. The model's own rows stand on signoff/pending.
    * - DR7
      - medium
      - The first window loses the start-up time, a stopped div_out hangs the search, and a
@@ -96,6 +96,10 @@ First review
 Second review
 -------------
 
+The first transistor-level circuit was measured at all five corners, and the plan was read again
+with those figures. DR10 and DR11 are faults that the measurements showed, DR12 to DR14 faults
+found by reading and hand calculation.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 8 30 30 26
@@ -105,11 +109,115 @@ Second review
      - Failing case
      - Fix taken
      - Covered by
-   * - R2.1
+   * - DR10
      - high
-     - Swing follows tail current times f squared, so within a band of the switched tail the
-       largest swing is at the band's first code (16, 32, 48) and the smallest at its last
-       (15, 31, 47). Checking codes 0 and 63 alone can pass a design that overstresses at code
-       48 on the fast corners or drops below 0.6 V at code 15 on the slow ones.
-     - Project rows at both sides of every tail boundary, with the locked limits.
-     - Rows amplitude_tail_boundaries and device_stress_tail_boundaries, every corner.
+     - A tail switched in four steps raised the swing at each step, and a larger swing lowers
+       the frequency by about 90 MHz per volt, so code 15 to 16 stepped by 29.3 MHz at
+       fast_cold against 25 MHz.
+     - The tail follows the code: a base leg of 22 units of 100 uA and six binary legs of 1/4
+       to 8 units on code[0] to code[5], 2.2 mA at code 0 to 3.775 mA at code 63. The swing
+       at slow_hot falls from 0.876 V at code 0 to 0.745 V at code 55 without a jump.
+     - Rows trim_step, trim_monotonic and their mismatch rows (steps bench). The 64-code
+       sweeps at slow_hot and fast_cold (doc/sweeps, schematic) and the rows
+       amplitude_code_extremes and device_stress_code_extremes at codes 21 and 55, where the
+       sweeps put the least swing.
+   * - DR11
+     - high
+     - The frequency at a fixed code moved by -3.3 % at slow_hot and +4.6 % at fast_cold, so
+       code 63 ran at 5.807 GHz at fast_cold.
+     - The bank was sized again for about 6.53 GHz at code 0 and 5.43 GHz at code 63 at
+       typical.
+     - Rows trim_range_low and trim_range_high at every corner, trim_step at the fast
+       corners.
+   * - DR12
+     - high
+     - cap_cmim leaves its plate parasitics to extraction, which the first budget put at
+       about 9 fF at code 0.
+     - A unit tile was drawn and extracted first. It adds 1.9 fF to a unit's off capacitance
+       and 1.5 fF to its on capacitance, so the extracted bank was 130 fF above its schematic at
+       code 0. The bank is sized on the extracted netlist: 3.10 um unit MIMs and a 7.8 um
+       fixed MIM, against 3.05 um and 11.42 um sized on the schematic.
+     - Rows bank_c_code0 and bank_c_code63 in lo6g_core.toml, and trim_range_high at the slow
+       corners on the extracted core.
+   * - DR13
+     - medium
+     - With the tail set by the code, a model with one Cs0 for each tail setting has 64
+       settings and no fit determines them.
+     - The form is Cs = Cs0 + kI Itail(code) + Cbank(code) + kv (vdd - 1.2 V) + kt (T - 27 C),
+       with Itail from the leg weights, fitted by lo6g.fit to transistor runs at four codes.
+     - Pytest cases of lo6g.fit (an ideal coupled tank reproduced at every code, a known kI
+       returned, runs that cannot determine the fit refused). The steps bench uses the same
+       fit.
+   * - DR14
+     - medium
+     - The benches with the model, trimmed-accuracy, steps and mismatch runs added would have
+       cost 260 to 400 CPU minutes.
+     - Frequency-only runs start from a kick near the settled swing and last 8.5 ns. The swing
+       and stress rows away from codes 0 and 63 run 16 ns at a 2 ps step. The lo bench runs
+       44 ns. The extracted core is simulated with its fingers merged and KLU, which the
+       per-finger netlist made about ten times slower (doc/failures/finger_netlists.md).
+     - The README's table of CPU seconds for each bench and the sign-off's total.
+
+Repairs
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Id
+     - Failing case and fix
+     - Covered by
+   * - R2.1
+     - Within a band of the switched tail the largest swing was at the band's first code and the
+       smallest at its last, so codes 0 and 63 alone could pass an overstress or a low swing.
+       Rows were added at both sides of every tail boundary. The tail now follows the code
+       (DR10), and those rows gave way to the rows at the sweeps' extremes.
+     - Rows amplitude_code_extremes and device_stress_code_extremes, every corner.
+   * - R3.1
+     - python/lo6g/spice.py lowercased whole deck lines, file names included, so a clone under
+       a folder with capitals lost its netlists. File names are now kept as written.
+     - Pytest test_file_names_keep_their_case, test_nodes_through_an_include_with_capitals and
+       test_clone_with_capitals, and CI on a clone under a folder with capitals.
+   * - R3.2
+     - A two-winding netlist with no DC path to ground stopped the extraction with a singular
+       matrix. Every port node of the sweep now gets a 1 Gohm reference to ground, as its help
+       says.
+     - Pytest test_floating_windings, which reads L, Q and km of such a two-port.
+   * - R3.3
+     - The prescaler bench biased the block from an ideal stand-in for lo_bias. Every block
+       bench now takes its bias from lo_bias fed with the 100 uA reference.
+     - Benches prescaler, buffer and bias.
+   * - R3.4
+     - The stress figure reads gate-source, gate-drain and drain-source voltages only, and every
+       stress run held one code. Gate-bulk and junction peaks are figures of their own, and a
+       run steps the code 32, 48, 40, 44 while the oscillator runs.
+     - Rows device_gate_bulk, device_junction, code_step_stress and code_step_plate_low. The
+       last is unmet after three recorded attempts (doc/failures/plate_excursion.md) and stands
+       on signoff/pending.
+   * - R3.5
+     - bank_unit_q measured the whole bank, whose fixed MIM flattered the switches. The figure
+       is now the Q of the capacitance that the codes add to code 0, and the switch is 15 um in
+       four fingers (doc/failures/bank_switch_q.md).
+     - Row bank_unit_q at the slow corners (bank_ac bench).
+   * - R3.6
+     - The prescaler's first stage ran its tails at 0.08 to 0.11 V at slow_hot. Its clock is
+       biased at 0.85 vdd, as the buffer's input is, and its tails run from a mirror of their
+       own at a quarter of the unit current (doc/failures/prescaler_tail_headroom.md).
+     - Row prescaler_tail at the slow corners.
+   * - R3.7
+     - The band-edge benches drove the buffer and the prescaler at 0.55 to 0.6 V a side. They
+       now drive 0.33 V a side through 100 ohm, the secondary swing at the least differential
+       swing that the amplitude row allows, and the buffer was given larger loads
+       (doc/failures/buffer_swing_small_input.md).
+     - Rows prescaler_band_edges and buffer_band_edges (at least 0.55 V, 10 % over
+       mixer_drive).
+   * - R3.8
+     - The division rows read four output periods. The prescaler bench now counts the tank
+       cycles between the first and last of 200 div_out edges against 16 for each edge
+       (doc/failures/prescaler_edge_count.md).
+     - Row prescaler_count (count error 0 at both band edges, every corner).
+   * - R3.9
+     - The wiring estimates in lo_div2 and lo_prescaler were plain capacitors. They are now the
+       kit's cparasitic, which follows the cap corner.
+     - Every prescaler run at the slow and fast corners.

@@ -6,7 +6,7 @@ set switch_width 15.0
 set switch_fingers 4
 set bias_width 0.5
 set bias_length 40.0
-set fixed_mim 11.42
+set fixed_mim 7.95
 set inverter_width 0.5
 
 # pair sizes, equal to xschem/lo_pair.sch: total width and fingers of each device,
@@ -282,6 +282,8 @@ proc inverter {bit x y} {
 
 load lo_trim_bank
 box values 0 0 0 0
+# units of each bit counted as placed, for the plate labels
+array set units_placed {0 0 1 0 2 0 3 0 4 0 5 0}
 for {set row -1} {$row <= $rows} {incr row} {
     for {set column -1} {$column <= $columns} {incr column} {
         set bit d
@@ -299,6 +301,17 @@ for {set row -1} {$row <= $rows} {incr row} {
             }
         } else {
             place bank_tile unit_${row}_$column $x [expr {$row * $pitch_y}] $orient
+            # Plates labelled with the schematic's names on their Metal5 stacks, so that
+            # benches and stress measures reach them in the extracted netlist.
+            set unit $units_placed($bit)
+            incr units_placed($bit)
+            set mirror [expr {$column % 2 ? -1 : 1}]
+            foreach part {p n} side {-1 1} {
+                set xl [expr {$x + $mirror * $side * ($plate_inner - 0.3)}]
+                set yl [expr {$row * $pitch_y}]
+                rect m5 [expr {$xl - 0.2}] [expr {$yl - 0.2}] [expr {$xl + 0.2}] [expr {$yl + 0.2}]
+                label plate_${part}${bit}_$unit c m5
+            }
             tap [expr {$x - $resistor_x}] 0.18 $row bias$bit
             tap $x 0.1 $row c$bit
             tap [expr {$x + $resistor_x}] 0.18 $row bias$bit

@@ -29,11 +29,24 @@ $(LAYOUT_BUILD)/lo_bank_unit.spice: $(BUILD)/xschem/lo_trim_bank.spice
 	  echo ".ends"; } > $@
 	@test $$(grep -c '^X' $@) -eq 5 || { echo "no unit 0_0 in $<"; rm -f $@; exit 1; }
 
+# Magic's netlists of the drawn core, then with parallel fingers merged and all-vss dummies
+# dropped, every capacitor kept; per-finger devices made each run about ten times slower
+EXTRACTED := $(BUILD)/extracted
+REDUCED := $(BUILD)/reduced
+$(EXTRACTED)/extracted.stamp: $(BUILD)/xschem/lo_pair.spice $(BUILD)/xschem/lo_trim_bank.spice \
+		$(LAYOUT_BUILD)/lo_pair.gds $(LAYOUT_BUILD)/lo_trim_bank.gds
+	signoff extract layout/core_extract.toml lo_pair lo_trim_bank
+	touch $@
+$(REDUCED)/%.spice: $(EXTRACTED)/extracted.stamp python/lo6g/reduce.py
+	PYTHONPATH=python python3 -m lo6g.reduce $(EXTRACTED)/$*.spice --output $@
+.PHONY: reduced
+reduced: $(REDUCED)/lo_pair.spice $(REDUCED)/lo_trim_bank.spice
+
 # lo6g_core's LVS reads the netlists of lo_pair and lo_trim_bank and the GDS of both
 .PHONY: core-signoff
-core-signoff: netlists layout
+core-signoff: netlists layout reduced
 	signoff run signoff/lo6g_core.toml -j 2
-signoff: layout
+signoff: layout reduced
 
 # the project's own LU.b and wide-metal measures on the drawn core; a negative margin fails
 .PHONY: layout-rules

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from lo6g import spice
 from lo6g.spice import SpiceError, absolute_includes, include_target, logical_lines, top_nodes
 
 
@@ -35,3 +36,33 @@ def test_relative_includes_made_absolute(tmp_path):
     assert lines[0] == f'.include "{(tmp_path / "Deck Folder" / "Sub" / "A.spice").resolve()}"'
     assert lines[1] == f'  .lib "{(tmp_path / "Deck Folder" / "Kit Models" / "m.lib").resolve()}" tt'
     assert lines[2:4] == [".lib tt", ".include /Abs/B.spice"]
+
+
+# Operating points that KLU reaches only by gmin stepping
+
+NOISE_PIVOT = "Warning: singular matrix:  check node n.xcore.xbank.x37.nsg13_lv_nmos#NOI\n"
+
+
+def test_noise_node_pivot_that_converged_passes():
+    log = "No. of Data Rows : 10641\n" + NOISE_PIVOT + "\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert spice.failure_lines(log) == []
+
+
+def test_noise_node_pivot_that_converged_by_source_stepping_passes():
+    log = ("Warning: Dynamic gmin stepping failed\n" + NOISE_PIVOT + "Warning: True gmin stepping failed\n"
+           "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert spice.failure_lines(log) == []
+
+
+def test_noise_node_pivot_without_stepping_fails():
+    assert spice.failure_lines(NOISE_PIVOT) == [NOISE_PIVOT.strip()]
+
+
+def test_noise_node_pivot_whose_stepping_failed_fails():
+    log = NOISE_PIVOT + "Note: Dynamic gmin stepping completed\nWarning: source stepping failed\n"
+    assert len(spice.failure_lines(log)) == 2
+
+
+def test_singular_circuit_node_fails_after_stepping():
+    log = "Warning: singular matrix:  check node xdut.xcore.xbank.plate_n0\nNote: Dynamic gmin stepping completed\n"
+    assert spice.failure_lines(log) == ["Warning: singular matrix:  check node xdut.xcore.xbank.plate_n0"]

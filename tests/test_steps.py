@@ -162,3 +162,9 @@ def test_header_without_supply(tmp_path, capsys):
     out, err = capsys.readouterr()
     assert code != 0 and out == ""
     assert ".param vdd" in err
+
+
+def test_swing_settled_only_in_the_longer_run(tmp_path):
+    reading = steps.oscillator(HEADER, NO_CELLS, tmp_path, 0, CASES / "lc_slow_start.spice")
+    assert reading.settle_pct <= steps.SETTLE_LIMIT_PCT
+    assert reading.start > steps.STOP_S

@@ -9,7 +9,7 @@ SWITCH_WIDTH_UM = 15
 SWITCH_FINGERS = 4
 BIAS_LENGTH_UM = 40.0
 BIAS_UNIT_WIDTH_UM = 0.5
-FIXED_MIM_UM = 11.42
+FIXED_MIM_UM = 7.95
 INVERTER_WIDTH_UM = 0.5
 
 PORTS = [("iopin", "gp"), ("iopin", "gn")] + [("ipin", f"c{bit}") for bit in range(BITS)] + [
@@ -69,7 +69,7 @@ def main():
             parts.append(nmos(f"MS{name}", x + 100, y + 130, plus, f"c{bit}", minus, f"{SWITCH_WIDTH_UM:g}u", fingers=SWITCH_FINGERS))
             parts.append(rhigh(f"RP{name}", x + 20, y + 260, plus, bias, BIAS_UNIT_WIDTH_UM))
             parts.append(rhigh(f"RN{name}", x + 80, y + 260, minus, bias, BIAS_UNIT_WIDTH_UM))
-    lines.append(text("unit: 3.05 um MIM each side; 15 um switch in four fingers for Q 40 at slow and 1.08 V", 0, -200))
+    lines.append(text(f"unit: {UNIT_MIM_UM:g} um MIM each side; {SWITCH_WIDTH_UM:g} um switch in {SWITCH_FINGERS} fingers for Q 40 at slow and 1.08 V", 0, -200))
     lines.append(text("inverter from vcm to vss biases off plates at vcm and on plates at vss", -520, -200))
     lines.append(text("each unit has its own pair of rhigh bias resistors, so every part of a bit scales with it", -320, -160))
     lines.append(text("each unit has its own plate nodes, as each drawn tile has", -320, -120))

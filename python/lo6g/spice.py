@@ -19,6 +19,12 @@ FAILURE = re.compile(
     re.IGNORECASE,
 )
 
+# KLU has no absolute pivot tolerance, so in an operating point it can find the noise node of an
+# off PSP device singular and then converge by gmin or source stepping. Only that case passes;
+# a failed source stepping is the end of the operating point and fails on its own.
+NOISE_NODE_PIVOT = re.compile(r"Warning: singular matrix:\s+check node \S+#NOI\s*$")
+STEPPING_DONE = re.compile(r"^Note: (Dynamic gmin|True gmin|Source) stepping completed", re.MULTILINE)
+
 GROUND = {"0", "gnd"}
 
 ELEMENT_NODES = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "b": 2, "f": 2, "h": 2, "w": 2,
@@ -36,6 +42,14 @@ def spiceinit(folder):
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
     lines += [f"osdi '{name}'" for name in sorted(osdi.glob("*.osdi"))]
     path.write_text("\n".join(lines) + "\n")
+
+
+def failure_lines(log):
+    """The lines of an ngspice log that show a failed run."""
+    failures = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
+    if STEPPING_DONE.search(log) and "source stepping failed" not in log.lower():
+        failures = [line for line in failures if not NOISE_NODE_PIVOT.search(line)]
+    return failures
 
 
 def run(deck, folder, name="deck", outputs=()):
@@ -58,7 +72,7 @@ def run(deck, folder, name="deck", outputs=()):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
 
-    failures = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
+    failures = failure_lines(log)
     if failures:
         raise SpiceError(f"ngspice failed on {deck_path}: {failures[0]}")
     if done.returncode != 0:

@@ -26,6 +26,9 @@ BANK_HZ = 6e9
 # transient frequency reading
 STEP_S = 0.8e-12
 STOP_S = 8.5e-9
+# one longer run where the swing still moves at the end of the first, as at slow_hot code 63,
+# where the bias takes about 10 ns to recover from the kick
+LONGER_STOP_S = 13e-9
 CYCLES = 20
 SETTLE_LIMIT_PCT = 1.0
 
@@ -95,11 +98,11 @@ def bank_capacitance(header_text, netlist, folder, deck=BENCHES / "steps_bank.sp
 
 # Transistor runs
 
-def transient_deck(header_text, netlist, deck, code):
+def transient_deck(header_text, netlist, deck, code, stop=STOP_S):
     return "\n".join([
         _body(header_text, netlist, deck, f".param code={code}"),
         ".option method=trap",
-        f".tran {STEP_S:.6g} {STOP_S:.6g} 0 {STEP_S:.6g}",
+        f".tran {STEP_S:.6g} {stop:.6g} 0 {STEP_S:.6g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -155,8 +158,11 @@ def read_frequency(time, voltage, cycles=CYCLES):
 
 
 def oscillator(header_text, netlist, folder, code, deck=BENCHES / "steps_tran.spice"):
-    run(transient_deck(header_text, netlist, deck, code), folder, "tran", outputs=("tran.dat",))
-    reading = read_frequency(*read_waveform(Path(folder) / "tran.dat"))
+    for stop in (STOP_S, LONGER_STOP_S):
+        run(transient_deck(header_text, netlist, deck, code, stop), folder, "tran", outputs=("tran.dat",))
+        reading = read_frequency(*read_waveform(Path(folder) / "tran.dat"))
+        if reading.settle_pct <= SETTLE_LIMIT_PCT:
+            break
     if reading.settle_pct > SETTLE_LIMIT_PCT:
         raise StepsError(f"the swing at code {code} moved by {reading.settle_pct:.3g} % over the reading, "
                          f"more than {SETTLE_LIMIT_PCT:g} %")

@@ -1,0 +1,154 @@
+"""Parallel fingers merged and dummies dropped in an extracted netlist, capacitors kept.
+
+Fingers become one device with ng fingers and the summed areas and perimeters, the form in which
+the kit's MOS model takes an extracted multi-finger device. Its drain capacitance then reads lower
+than that of the same fingers simulated one by one (doc/failures/finger_netlists.md).
+"""
+
+import argparse
+import re
+import sys
+from collections import OrderedDict
+from pathlib import Path
+
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", re.IGNORECASE)
+
+
+class ReduceError(Exception):
+    pass
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise ReduceError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+def parameters(words):
+    result = OrderedDict()
+    for word in words:
+        if "=" not in word:
+            raise ReduceError(f"parameter without a value: {word}")
+        key, text = word.split("=", 1)
+        result[key.lower()] = text
+    return result
+
+
+def merge_mos(instances):
+    """One device for fingers that share gate, bulk, model, length and the two channel nets."""
+    first = instances[0]
+    drain, source = first["nets"][0], first["nets"][2]
+    totals = {"w": 0.0, "ng": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+    for instance in instances:
+        p = instance["parameters"]
+        swapped = instance["nets"][0] != drain
+        totals["w"] += value(p["w"])
+        totals["ng"] += int(value(p.get("ng", "1")))
+        for key, other in (("ad", "as"), ("pd", "ps")):
+            own, opposite = (other, key) if swapped else (key, other)
+            totals[key] += value(p.get(own, "0"))
+            totals[other] += value(p.get(opposite, "0"))
+    p = OrderedDict(first["parameters"])
+    p["w"] = f"{totals['w'] * 1e6:.6g}u"
+    p["ng"] = str(totals["ng"])
+    p["ad"] = f"{totals['ad'] * 1e12:.6g}p"
+    p["as"] = f"{totals['as'] * 1e12:.6g}p"
+    p["pd"] = f"{totals['pd'] * 1e6:.6g}u"
+    p["ps"] = f"{totals['ps'] * 1e6:.6g}u"
+    words = [first["name"], drain, first["nets"][1], source, first["nets"][3], first["model"]]
+    return " ".join(words + [f"{key}={text}" for key, text in p.items()])
+
+
+def reduce_subcircuit(lines):
+    kept, groups, order = [], {}, []
+    dropped = merged = 0
+    for line in lines:
+        words = line.split()
+        if not words or not words[0][0] in "Xx":
+            kept.append(("line", line))
+            continue
+        model_index = next((i for i, word in enumerate(words) if "=" in word), len(words)) - 1
+        model = words[model_index].lower()
+        nets = words[1:model_index]
+        if len(set(nets)) == 1:
+            dropped += 1
+            continue
+        if model in MOS_MODELS:
+            if len(nets) != 4:
+                raise ReduceError(f"{words[0]}: a MOS with {len(nets)} nets")
+            p = parameters(words[model_index + 1:])
+            if "w" not in p or "l" not in p:
+                raise ReduceError(f"{words[0]}: no w or l")
+            key = (model, nets[1], nets[3], frozenset((nets[0], nets[2])), p["l"], p.get("m", "1"))
+            if key not in groups:
+                groups[key] = []
+                order.append(key)
+                kept.append(("group", key))
+            groups[key].append({"name": words[0], "nets": nets, "model": words[model_index],
+                                "parameters": p})
+            continue
+        kept.append(("line", line))
+    output = []
+    for kind, item in kept:
+        if kind == "line":
+            output.append(item)
+        else:
+            instances = groups[item]
+            if len(instances) > 1:
+                merged += len(instances) - 1
+            output.append(merge_mos(instances))
+    return output, dropped, merged
+
+
+def reduce_netlist(text):
+    lines = text.splitlines()
+    if any(line.startswith("+") for line in lines):
+        raise ReduceError("continuation lines are not read")
+    output, inside, body = [], False, []
+    totals = [0, 0]
+    for line in lines:
+        lower = line.lower()
+        if lower.startswith(".subckt"):
+            if inside:
+                raise ReduceError("nested .subckt")
+            inside, body = True, []
+            output.append(line)
+        elif lower.startswith(".ends"):
+            if not inside:
+                raise ReduceError(".ends without .subckt")
+            reduced, dropped, merged = reduce_subcircuit(body)
+            output.extend(reduced)
+            totals[0] += dropped
+            totals[1] += merged
+            output.append(line)
+            inside = False
+        elif inside:
+            body.append(line)
+        else:
+            output.append(line)
+    if inside:
+        raise ReduceError("no .ends")
+    return "\n".join(output) + "\n", totals[0], totals[1]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", type=Path)
+    parser.add_argument("--output", type=Path, required=True)
+    args = parser.parse_args(argv)
+    try:
+        text, dropped, merged = reduce_netlist(args.netlist.read_text())
+    except (OSError, ReduceError) as error:
+        print(f"reduce: {args.netlist}: {error}", file=sys.stderr)
+        return 1
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    args.output.write_text(f"* written by python/lo6g/reduce.py from {args.netlist.name}\n" + text)
+    print(f"{args.netlist.name}: {dropped} dummies dropped, {merged} fingers merged")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,84 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from lo6g import reduce
+from lo6g.reduce import ReduceError
+from lo6g.spice import run
+
+CASES = Path(__file__).parent / "cases"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+SWITCH = (CASES / "extracted_switch.spice").read_text()
+
+
+def devices(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if line[:1] in "XCR"}
+
+
+def test_fingers_merged_with_their_orientation():
+    text, dropped, merged = reduce.reduce_netlist(SWITCH)
+    switch = devices(text)["X0"]
+    assert switch[1:6] == ["plate_p", "c", "plate_n", "vss", "sg13_lv_nmos"]
+    values = dict(word.split("=") for word in switch[6:])
+    assert values["w"] == "11.25u" and values["ng"] == "3"
+    # X1 is drawn the other way round, so its source strip counts as drain
+    assert reduce.value(values["ad"]) == pytest.approx(1.6e-12)
+    assert reduce.value(values["as"]) == pytest.approx(1.7e-12)
+    assert reduce.value(values["pd"]) == pytest.approx(9.5e-6)
+    assert reduce.value(values["ps"]) == pytest.approx(11e-6)
+    assert merged == 2
+
+
+def test_dummies_dropped_and_capacitors_kept():
+    text, dropped, merged = reduce.reduce_netlist(SWITCH)
+    kept = devices(text)
+    assert dropped == 3
+    assert not {"X1", "X2", "X3", "X6", "X7"} & set(kept)
+    assert {"X4", "X5", "C0", "C1", "Rfloat0"} <= set(kept)
+
+
+def test_other_length_stays_apart():
+    text, dropped, merged = reduce.reduce_netlist(SWITCH)
+    assert dict(word.split("=") for word in devices(text)["X8"][6:])["w"] == "3.75u"
+
+
+def test_merged_switch_conducts_as_its_fingers(tmp_path):
+    text, dropped, merged = reduce.reduce_netlist(SWITCH)
+    logs = {}
+    for name, netlist in (("fingers", SWITCH), ("merged", text)):
+        deck = "\n".join([
+            "* switch on, 50 mV across it",
+            f".lib {MODELS}/cornerMOSlv.lib mos_tt",
+            f".lib {MODELS}/cornerCAP.lib cap_typ",
+            f".lib {MODELS}/cornerRES.lib res_typ",
+            netlist,
+            "vgp gp 0 0", "vgn gn 0 0", "vc c 0 1.2",
+            "xunit gp gn c 0 unit",
+            "vplate xunit.plate_p 0 0.05", "vplaten xunit.plate_n 0 0",
+            ".control", "op", "print i(vplate)", ".endc", ".end", ""])
+        logs[name] = run(deck, tmp_path / name)
+    currents = {name: float(log.split("i(vplate) =")[1].split()[0]) for name, log in logs.items()}
+    assert abs(currents["fingers"]) > 1e-4
+    assert currents["merged"] == pytest.approx(currents["fingers"], rel=1e-3)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt a x vss\nX0 x vss sg13_lv_nmos w=1u l=0.13u\n.ends a\n", "MOS with 2 nets"),
+    (".subckt a x y vss\nX0 x y x vss sg13_lv_nmos l=0.13u\n.ends a\n", "no w or l"),
+    (".subckt a x y vss\nX0 x y x vss sg13_lv_nmos w=1q l=0.13u\n.ends a\n", "not a number"),
+    (".subckt a x y vss\nX0 x y x vss sg13_lv_nmos w=1u\n+ l=0.13u\n.ends a\n", "continuation"),
+    (".subckt a x y vss\nX0 x y x vss sg13_lv_nmos w=1u l=0.13u\n", "no .ends"),
+])
+def test_unreadable_netlists_fail(text, message):
+    with pytest.raises(ReduceError, match=message):
+        reduce.reduce_netlist(text)
+
+
+def test_command_line(tmp_path, capsys):
+    source = tmp_path / "cell.spice"
+    source.write_text(SWITCH)
+    assert reduce.main([str(source), "--output", str(tmp_path / "out" / "cell.spice")]) == 0
+    assert "3 dummies dropped, 2 fingers merged" in capsys.readouterr().out
+    assert (tmp_path / "out" / "cell.spice").read_text().startswith("* written by python/lo6g/reduce.py")
+    assert reduce.main([str(tmp_path / "missing.spice"), "--output", str(tmp_path / "x.spice")]) == 1

@@ -1,31 +1,31 @@
 # Oscillator core
 
-The core is lo_pair and lo_trim_bank on the lumped transformer lo_xfmr, wired in spice/lo_core.spice. The pair's drains drive the 1.25 nH primary and its gates take the 1.07 nH secondary, cross-coupled, with both centre taps at vdd. The secondary carries about 1.2 times the drain swing at the fundamental and a small third harmonic in antiphase, so only the fundamental can build up while the drain waveform is squared by the second impedance peak.
+The core is lo_pair and lo_trim_bank on the lumped transformer lo_xfmr, wired in spice/lo_core.spice. The pair's drains drive the 1.25 nH primary and its gates take the 1.07 nH secondary, cross-coupled, with both centre taps at vdd. The secondary carries about 1.2 times the drain swing at the fundamental and a small third harmonic in antiphase, so only the fundamental can build up while the drain waveform is squared by the second impedance peak. Both cells are drawn (doc/layout.md), and every bench of the oscillator simulates their extracted netlists.
 
 ## Tank
 
-The tank is set by the fixed primary MIM in lo_pair (9.1 um square, about 126 fF across the drains), the fixed secondary MIM in lo_trim_bank (12.45 um square, about 235 fF across the gates) and the bank. With the pair, the wiring estimates and the buffer and prescaler inputs, X = LsCs/LpCp is about 3.4 at mid-code. The coupled-tank equation (lo6g.budget) then puts the second peak at 3.12 times the first and keeps both near 480 ohm at typical (tank bench, schematic).
+The tank is set by the fixed primary MIM in lo_pair (9.1 um square, about 126 fF across the drains), the fixed secondary MIM in lo_trim_bank (7.8 um square) and the bank with its extracted wiring. The extracted cells carry their own wiring, so lo_core holds no wiring estimates. X = LsCs/LpCp is about 3.4 at mid-code, and the coupled-tank equation (lo6g.budget) puts the second peak near three times the first.
 
 ## Pair and tail
 
-The pair devices are 30 um wide (15 fingers of 2 um, L 0.13 um). The width keeps the pair's gate-source voltage low enough that the tail node stays above 0.35 V at slow_hot and 1.08 V, where a narrower pair starved its tail (see the design failure notes). The tail is built of 100 uA units, each sg13_lv_nmos 10 um / 0.5 um over 0.97 kohm of rppd, the same unit as the reference in lo_bias. The swing falls with frequency as f^2.7 over the band, so the tail grows with the code.
+The pair devices are 30 um wide (15 fingers of 2 um, L 0.13 um). The width keeps the pair's gate-source voltage low enough that the tail node stays above 0.35 V at slow_hot and 1.08 V. The tail is built of 100 uA units of sg13_lv_nmos at L 0.5 um over rppd, copied from vbt of lo_bias. The swing falls with frequency, so the tail follows the code in a base leg and six binary legs, each switched by its code bit above its mirror, so that a switch's drop costs headroom and not current.
 
-| Tail leg | Units | Switched by | Current |
-|---|---|---|---|
-| base | 24 | always on | 2.4 mA |
-| code[4] | 4 | c4 | 0.4 mA |
-| code[5] | 7 | c5 | 0.7 mA |
+| Leg | Units | Mirror | Switch | Current |
+|---|---|---|---|---|
+| base | 22 | 220 um, 44 fingers | none | 2.2 mA |
+| code[0] | 1/4 | 2.5 um | 1 um | 25 uA |
+| code[1] | 1/2 | 5 um | 1 um | 50 uA |
+| code[2] | 1 | 10 um, 2 fingers | 2.5 um | 100 uA |
+| code[3] | 2 | 20 um, 4 fingers | 5 um | 200 uA |
+| code[4] | 4 | 40 um, 8 fingers | 10 um, 2 fingers | 400 uA |
+| code[5] | 8 | 80 um, 16 fingers | 20 um, 4 fingers | 800 uA |
 
-The switches sit above the legs, so their drop costs headroom and not current. Codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63 get 2.4, 2.8, 3.1 and 3.5 mA.
+The tail is 100 uA times (22 + code/4), 2.2 mA at code 0 and 3.775 mA at code 63. The 64-code sweeps (doc/sweeps, schematic) show the swing falling from 0.876 V at code 0 to 0.745 V at code 55 at slow_hot, without a jump at any code.
 
 ## Trim bank
 
-Each of the 63 units is a pair of 2.8 um cap_cmim (about 12 fF each) with a 7 um NMOS switch between their bottom plates and its own pair of rhigh bias resistors (0.5 um by 40 um) to the bit's bias node. An inverter between vcm and vss drives the bias node of each bit, so the bottom plates sit at vss while the bit is on and at vcm (about 0.7 V) while it is off. The off plates then swing between about 0.05 V and 1.3 V, which keeps the switch junctions off and the switch within 1.5 V. Bit k has 2^k units. The frequency falls as the code rises.
+Each of the 63 units is a pair of 3.10 um cap_cmim with a 15 um NMOS switch in four fingers between their bottom plates and its own pair of rhigh bias resistors (0.5 um by 40 um) to the bit's bias node. An inverter between vcm and vss drives the bias node of each bit, so the bottom plates sit at vss while the bit is on and at vcm (about 0.7 V) while it is off. The off plates then swing about vcm, which keeps the switch junctions off in every steady state and the switch within 1.5 V. Bit k has 2^k units, and the frequency falls as the code rises.
 
-| Figure | typical | slow_hot | Run |
-|---|---|---|---|
-| bank capacitance at code 0 | 393 fF | 425 fF | bank_ac bench, schematic |
-| step between adjacent codes | 3.665 fF | 4.13 fF | bank_ac bench, schematic |
-| lowest Q over the codes at 6 GHz | 79 | 53 | bank_ac bench, schematic |
+The unit and fixed MIMs are sized on the extracted bank. The drawn tile adds about 1.9 fF to a unit's off capacitance and 1.5 fF to its on capacitance (doc/layout.md), so the schematic sizes of 3.05 um and 11.42 um, which had put code 0 at 6.527 GHz on the schematic, became 3.10 um and 7.8 um.
 
-The lo6g.stress module writes the device_stress measures from the netlists: one behavioural source for each sg13_lv device of the macro, whose node carries its largest gate-source, gate-drain or drain-source voltage.
+The lo6g.stress module writes the device_stress measures from the netlists: one behavioural source for each sg13_lv device of the macro, whose node carries its largest gate-source, gate-drain or drain-source voltage, and two more for the gate-bulk voltage and the drain or source junction voltage. The drawn bank labels every unit's plates with the schematic's names, so the measures and the benches reach them in the extracted netlist.

@@ -5,7 +5,7 @@ The drawn core is lo_pair and lo_trim_bank, drawn in Magic by layout/core.tcl to
 | Cell | Size | Area | View |
 |---|---|---|---|
 | lo_pair | 46.7 um x 134.8 um | 6,287 um² | doc/layout/lo_pair.png |
-| lo_trim_bank | 273.0 um x 354.0 um | 96,639 um² | doc/layout/lo_trim_bank.png |
+| lo_trim_bank | 274.8 um x 350.3 um | 96,281 um² | doc/layout/lo_trim_bank.png |
 | lo_bank_unit | 14.2 um x 49.5 um | 700 um² | doc/layout/lo_bank_unit.png |
 
 The views are written by `make layout-images` (layout/snapshots.py, KLayout with the kit's layer colours).
@@ -18,7 +18,7 @@ The base leg and the six switched legs stand in one column under the pair, centr
 
 ## lo_trim_bank
 
-The bank is an array of identical tiles, each a unit of the schematic: two 3.05 um cap_cmim, the 15 um switch in four fingers between their bottom plates, and the two rhigh resistors (0.5 um by 40 um) from the plates down to the bit's bias line. The 64 inner tiles form 4 rows of 16 in a ring of 44 dummy tiles, whose plates, gate and resistors are all on vss. Bit k has 2^k tiles, placed point-symmetric about the centre so that no bit sits at one edge, and the one spare inner tile is a dummy.
+The bank is an array of identical tiles, each a unit of the schematic: two 3.10 um cap_cmim, the 15 um switch in four fingers between their bottom plates, and the two rhigh resistors (0.5 um by 40 um) from the plates down to the bit's bias line. The 64 inner tiles form 4 rows of 16 in a ring of 44 dummy tiles, whose plates, gate and resistors are all on vss. Bit k has 2^k tiles, placed point-symmetric about the centre so that no bit sits at one edge, and the one spare inner tile is a dummy.
 
 | Row (top first) | Bits by column |
 |---|---|
@@ -27,47 +27,51 @@ The bank is an array of identical tiles, each a unit of the schematic: two 3.05 
 | 1 | 4 5 3 5 4 5 1 5 0 5 4 5 3 5 4 5 |
 | 0 | 5 4 5 3 5 4 5 2 5 2 5 4 5 3 5 4 |
 
-Odd columns are mirrored. The top plates rise to a TopMetal2 bus over and under each row of MIMs, collected on the left for gp and on the right for gn. The bus over a row runs beside the next row's channel and takes the tile's side with three switch strips, so gp and gn take turns over the rows, and every bit but bit 0 has as many units facing each way. The extracted bank has 117.1 fF from gp and 116.8 fF from gn to every net but the other (signoff extract, lo_trim_bank). Under each row a channel carries the bias and gate lines of all bits on Metal3 and vss, and the inverters of the six bits stand at the left. The fixed MIM is centred above the array.
+Odd columns are mirrored. The top plates rise to a TopMetal2 bus over and under each row of MIMs, collected on the left for gp and on the right for gn. The bus over a row runs beside the next row's channel and takes the tile's side with three switch strips, so gp and gn take turns over the rows, and every bit but bit 0 has as many units facing each way. The extracted bank has 117.6 fF from gp and 117.0 fF from gn to every net but the other (signoff extract, lo_trim_bank). Under each row a channel carries the bias and gate lines of all bits on Metal3 and vss, and the inverters of the six bits stand at the left. The fixed MIM is centred above the array. Every unit's two plates carry labels with the schematic's names (plate_p5_3 and so on) on their Metal5 stacks, so that benches and stress measures reach them in the extracted netlist.
 
 Within a tile, the switch's diffusion strips of plate_p are contacted in their upper half and those of plate_n in their lower half, so their Metal1 faces only over the 0.72 um of the generator's middle contacts. No Metal1 to Metal4 lies under or within 0.6 um of any MIM in either cell (a KLayout count of the GDS). Substrate tie lines run between all tiles.
 
 ## Sign-off
 
-signoff/lo6g_core.toml (kind analog) runs DRC, LVS and extraction of both cells and the rows below on each block alone at the five corners of lo6g.limits.toml. `make core-signoff` builds the netlists and the GDS and runs it. The whole run, faults included, took about 85 s of wall time and 150 s of CPU with `-j 2`.
+signoff/lo6g_core.toml (kind analog) runs DRC, LVS and extraction of both cells and the rows below on each block alone at the five corners of lo6g.limits.toml. `make core-signoff` builds the netlists and the GDS and runs it. Its last run gave SIGNOFF PASS in 42 s of wall time and 72 s of CPU with `-j 2`, faults included.
 
 | Check | lo_pair | lo_trim_bank |
 |---|---|---|
 | DRC, kit KLayout deck (antennas and density not run) | 0 errors | 0 errors |
 | LVS, Magic and netgen | match | match |
-| Extracted wiring capacitance, all nets | 199.3 fF | 5,630 fF |
+| Extracted wiring capacitance, all nets | 199.3 fF | 5,652 fF |
 
 The extracted pair has 11.4 fF on dp and 11.8 fF on dn, and 6.60 fF on gp and 6.66 fF on gn (signoff extract, lo_pair).
 
+### Netlist simulated
+
+Magic extracts every finger as a device of its own, which made the oscillator's runs about ten times slower than the schematic's (doc/failures/finger_netlists.md). `make reduced` takes Magic's netlists (layout/core_extract.toml), drops the dummies whose terminals all sit on vss and merges each device's fingers into one device with ng fingers and the summed junction areas and perimeters, keeping every capacitor (python/lo6g/reduce.py). Both configurations simulate these netlists through their `extracted` key, and signoff matches them against the schematics. The merged switches read less drain capacitance than Magic's per-finger netlist, 383.8 fF against 403.9 fF for the whole bank at code 0 and typical before the last resize, and the same at code 63.
+
 ### Unit tile
 
-benches/core_unit_ac.spice drives one tile between gp and gn at 6 GHz with its switch on (gate at vdd, bias at 0) or off (gate at 0, bias at 0.7 V). The extracted figures come from `signoff sim layout/bank_unit.toml unit --at state=0,1`, the schematic ones from the same run with `--schematic`. The Q of the extracted unit is higher because its resistors are not extracted, so only capacitance compares.
+benches/core_unit_ac.spice drives one tile between gp and gn at 6 GHz with its switch on (gate at vdd, bias at 0) or off (gate at 0, bias at 0.7 V). The extracted figures come from `signoff sim layout/bank_unit.toml unit --at state=0,1`, which simulates Magic's per-finger netlist of the tile, the schematic ones from the same run with `--schematic`. The Q of the extracted unit is higher because its resistors are not extracted, so only capacitance compares.
 
 | Corner | Off, extracted | Off, schematic | On, extracted | On, schematic | Step, extracted | Step, schematic |
 |---|---|---|---|---|---|---|
-| typical | 5.05 fF | 3.17 fF | 8.68 fF | 7.22 fF | 3.63 fF | 4.05 fF |
-| slow_cold | 5.23 fF | 3.31 fF | 9.37 fF | 7.91 fF | 4.14 fF | 4.61 fF |
-| fast_hot | 4.85 fF | 3.01 fF | 7.98 fF | 6.52 fF | 3.13 fF | 3.51 fF |
+| typical | 5.12 fF | 3.21 fF | 8.93 fF | 7.45 fF | 3.80 fF | 4.24 fF |
+| slow_cold | 5.31 fF | 3.35 fF | 9.64 fF | 8.17 fF | 4.34 fF | 4.82 fF |
+| fast_hot | 4.92 fF | 3.06 fF | 8.21 fF | 6.73 fF | 3.29 fF | 3.68 fF |
 
-At typical the tile adds 1.88 fF off and 1.46 fF on. About 1.3 fF of both is the tile's share of the two buses (0.70 fF from gp to gn and about 1.1 fF from each bus to the substrate). The rest of the off excess is the coupling of the two plates to each other (0.73 fF), to the substrate and to the gate line, which all sit across the off switch.
+At typical the tile adds 1.9 fF off and 1.5 fF on. About 1.3 fF of both is the tile's share of the two buses (0.70 fF from gp to gn and about 1.1 fF from each bus to the substrate). The rest of the off excess is the coupling of the two plates to each other (0.73 fF), to the substrate and to the gate line, which all sit across the off switch.
 
 ### Bank and tail
 
-benches/core_bank.spice measures the bank's differential capacitance at 6 GHz with its vcm from lo_bias, and benches/core_pair.spice the pair's tail current from lo_bias's vbt with drains and gates at vdd. The extracted figures are from `signoff run signoff/lo6g_core.toml`, the schematic ones from `signoff sim signoff/lo6g_core.toml bank --at code=0,63 --schematic`.
+benches/core_bank.spice measures the bank's differential capacitance at 6 GHz with its vcm from lo_bias, and benches/core_pair.spice the pair's tail current from lo_bias's vbt with drains and gates at vdd. The extracted figures are from `make core-signoff`, the schematic ones from `signoff sim signoff/lo6g_core.toml bank --at code=0,63 --schematic`.
 
 | Corner | Code 0, extracted | Code 0, schematic | Code 63, extracted | Code 63, schematic |
 |---|---|---|---|---|
-| typical | 527.4 fF | 396.9 fF | 756.7 fF | 652.2 fF |
-| slow_cold | 558.2 fF | 424.7 fF | 820.0 fF | 715.5 fF |
-| slow_hot | 559.5 fF | 426.2 fF | 820.2 fF | 715.7 fF |
-| fast_cold | 494.8 fF | 367.2 fF | 693.2 fF | 588.7 fF |
-| fast_hot | 495.8 fF | 368.3 fF | 693.4 fF | 588.9 fF |
+| typical | 407.2 fF | 294.8 fF | 667.0 fF | 562.1 fF |
+| slow_cold | 425.9 fF | 312.1 fF | 721.3 fF | 616.4 fF |
+| slow_hot | 427.4 fF | 313.6 fF | 721.4 fF | 616.6 fF |
+| fast_cold | 386.5 fF | 275.5 fF | 612.4 fF | 507.5 fF |
+| fast_hot | 387.6 fF | 276.6 fF | 612.6 fF | 507.7 fF |
 
-The extracted bank is about 130 fF above the schematic at code 0 and 105 fF at code 63, 63 units times the tile's excess plus about 12 fF of wiring outside the units. Its range at typical is 229 fF against 255 fF. The row bank_c_code0 (at most 428 fF) therefore fails at every corner until the bank is resized from the extracted unit (doc/failures/extracted_bank_offset.md), and bank_c_code63 (at least 588 fF) is met.
+The extracted bank is about 112 fF above its schematic at code 0 and 105 fF at code 63, 63 units times the tile's excess plus about 12 fF of wiring outside the units. The bank was therefore sized on the extracted netlist, with 3.10 um unit MIMs and a 7.8 um fixed MIM, so that the extracted bank gives the capacitance that the schematic bank sized on the schematic had given (about 403 fF at code 0 and 658 fF at code 63 at typical, wiring estimates included). The rows bank_c_code0 (at most 428 fF) and bank_c_code63 (at least 588 fF) hold it there.
 
 | Corner | Tail, code 0 | Tail, code 63 |
 |---|---|---|
@@ -85,8 +89,8 @@ The tail currents are the same on the extracted and the schematic pair, since th
 
 | Margin | lo_pair | lo_trim_bank |
 |---|---|---|
-| LU.b, 20 um less the farthest N+ from a tie | 10.39 um | 13.43 um |
-| Wide Metal1 space less the rule | 0.50 um | 5.23 um |
+| LU.b, 20 um less the farthest N+ from a tie | 10.39 um | 13.38 um |
+| Wide Metal1 space less the rule | 0.50 um | 5.28 um |
 | Wide Metal2 space less the rule | 3.37 um | 2.80 um |
 | Wide Metal3 space less the rule | no wide line near another | 3.06 um |
 
@@ -98,4 +102,4 @@ tests/faults/pair_leg_ties_missing.patch leaves out the tie strips between the t
 
 ## Not covered
 
-Wire resistance, antennas and the density rules are not checked, and mismatch is not simulated. The salicided diffusion that the staggered switch contacts leave uncontacted adds about 1.5 ohm to each switch, estimated by hand and not extracted.
+Wire resistance, antennas and the density rules are not checked, and lo6g_core simulates no mismatch (the mismatch samples of the steps bench in lo6g run on the extracted core). The salicided diffusion that the staggered switch contacts leave uncontacted adds about 1.5 ohm to each switch, estimated by hand and not extracted.
