@@ -1,6 +1,7 @@
 * lo_buffer driving the mixer LO port from the secondary
 
 .param fin=6.0e9
+.param amplitude=0.33
 .csparam fin={fin}
 .include mixer_lo.spice
 
@@ -15,9 +16,9 @@ Ven en_source 0 {vdd}
 Ren en_source en 1k
 Xbias iref en vbt vbn vcm vdd 0 lo_bias
 
-* secondary, 0.55 V peak a side around vdd, 100 ohm a side
-Vsecondaryp secondaryp 0 dc {vdd} ac 0.5 sin({vdd} 0.55 {fin})
-Vsecondaryn secondaryn 0 dc {vdd} ac 0.5 180 sin({vdd} -0.55 {fin})
+* secondary at the amplitude row's least swing, 0.33 V peak a side around vdd, 100 ohm a side
+Vsecondaryp secondaryp 0 dc {vdd} ac 0.5 sin({vdd} {amplitude} {fin})
+Vsecondaryn secondaryn 0 dc {vdd} ac 0.5 180 sin({vdd} {-amplitude} {fin})
 Rsourcep secondaryp inp 100
 Rsourcen secondaryn inn 100
 
