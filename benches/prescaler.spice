@@ -50,18 +50,19 @@ meas tran t_last when v(div_out)=$&half rise=$&last_edge td=$&settle
 let div_ratio = fin * (t_last - t_first) / periods
 let fout_mhz = periods / (t_last - t_first) / 1e6
 
-* rising edges of div_out in a window of exactly 16 x periods input cycles,
-* which starts half an output period after an edge
-let window_start = t_first + 8 * cycle
-let window_stop = window_start + 16 * periods * cycle
+* Rising edges of div_out against tank cycles, from the edge after t_first to the one at
+* t_last. The source is an exact sine, so the tank cycles in between are fin times the time.
 let high = v(div_out) gt half
 let samples = length(high)
 let before = high[0, samples - 2]
 let after = high[1, samples - 1]
 let later = time[1, samples - 1]
+let window_start = t_first + cycle / 2
+let window_stop = t_last + cycle / 2
 let rising = (after gt before) * (later gt window_start) * (later le window_stop)
 let edges = floor(mean(rising) * length(rising) + 0.5)
-let count_error = edges - periods
+let tank_cycles = floor(fin * (t_last - t_first) + 0.5)
+let count_error = tank_cycles - 16 * edges
 
 * supply, duty and first-stage tails over the first four output periods
 let four_periods = t_first + 64 * cycle

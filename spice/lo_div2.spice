@@ -4,32 +4,32 @@
 * imbalance gives the start from a balanced operating point a
 * deterministic seed, so keep it when the estimates are redrawn.
 
-.subckt lo_div2_large inp inn outp outn vbn vdd vss
-Xmaster outn outp inp inn masterp mastern vbn vdd vss lo_latch_large
-Xslave masterp mastern inn inp outp outn vbn vdd vss lo_latch_large
+.subckt lo_div2_large inp inn outp outn vtail vdd vss
+Xmaster outn outp inp inn masterp mastern vtail vdd vss lo_latch_large
+Xslave masterp mastern inn inp outp outn vtail vdd vss lo_latch_large
 * wiring estimate
-Cmasterp masterp vss 2f
-Cmastern mastern vss 2f
-Coutp outp vss 3f
-Coutn outn vss 4f
+xwire_masterp masterp vss cparasitic c=2f
+xwire_mastern mastern vss cparasitic c=2f
+xwire_outp outp vss cparasitic c=3f
+xwire_outn outn vss cparasitic c=4f
 .ends
 
 .subckt lo_div2_medium inp inn outp outn vbn vdd vss
 Xmaster outn outp inp inn masterp mastern vbn vdd vss lo_latch_medium
 Xslave masterp mastern inn inp outp outn vbn vdd vss lo_latch_medium
 * wiring estimate
-Cmasterp masterp vss 2f
-Cmastern mastern vss 2f
-Coutp outp vss 3f
-Coutn outn vss 4f
+xwire_masterp masterp vss cparasitic c=2f
+xwire_mastern mastern vss cparasitic c=2f
+xwire_outp outp vss cparasitic c=3f
+xwire_outn outn vss cparasitic c=4f
 .ends
 
 .subckt lo_div2_small inp inn outp outn vbn vdd vss
 Xmaster outn outp inp inn masterp mastern vbn vdd vss lo_latch_small
 Xslave masterp mastern inn inp outp outn vbn vdd vss lo_latch_small
 * wiring estimate
-Cmasterp masterp vss 2f
-Cmastern mastern vss 2f
-Coutp outp vss 3f
-Coutn outn vss 4f
+xwire_masterp masterp vss cparasitic c=2f
+xwire_mastern mastern vss cparasitic c=2f
+xwire_outp outp vss cparasitic c=3f
+xwire_outn outn vss cparasitic c=4f
 .ends

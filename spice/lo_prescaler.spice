@@ -8,15 +8,34 @@
 * input coupling, about 38 fF for 0.35 V peak at the clock gates
 XCinp inp clockp cap_cmim w=5u l=5u m=1
 XCinn inn clockn cap_cmim w=5u l=5u m=1
-* clock bias to vcm, about 5.3 kohm
-XRclockp clockp vcm vss rppd w=0.5u l=10u b=0 m=1
-XRclockn clockn vcm vss rppd w=0.5u l=10u b=0 m=1
+* clock bias, about 5.3 kohm
+XRclockp clockp clock_bias vss rppd w=0.5u l=10u b=0 m=1
+XRclockn clockn clock_bias vss rppd w=0.5u l=10u b=0 m=1
 
-Xstage1 clockp clockn stage1p stage1n vbn vdd vss lo_div2_large
+* Clock common mode at 0.85 vdd, as in lo_buffer. At vcm the first-stage tails sat
+* at 0.09 V at slow_hot, well below the 0.22 V that a tail unit needs.
+XRbiastop vdd clock_bias vss rppd w=0.5u l=6.7u b=0 m=1
+XRbiasbottom clock_bias vss vss rppd w=0.5u l=38u b=0 m=1
+* decoupling
+XCbias clock_bias vss cap_cmim w=10u l=10u m=1
+
+* First-stage tail bias. A tail unit on vbn needs 0.22 V at slow_hot, more than the
+* stack leaves it at 1.08 V, so the first stage copies vbn into four units in
+* parallel and its tails run at a quarter of the unit current.
+XMcopy mirror vbn vss vss sg13_lv_nmos w=5u l=0.26u ng=1 m=1
+* wide, so the copy's drain stays above 0.4 V at slow corners
+XMmirrorin mirror mirror vdd vdd sg13_lv_pmos w=40u l=1u ng=8 m=1
+XMmirrorout vtail mirror vdd vdd sg13_lv_pmos w=40u l=1u ng=8 m=1
+* four units
+XMdiode vtail vtail vss vss sg13_lv_nmos w=20u l=0.26u ng=4 m=1
+* decoupling
+XCtail vtail vss cap_cmim w=10u l=10u m=1
+
+Xstage1 clockp clockn stage1p stage1n vtail vdd vss lo_div2_large
 
 * wiring estimate
-Cclockp clockp vss 3f
-Cclockn clockn vss 3f
+xwire_clockp clockp vss cparasitic c=3f
+xwire_clockn clockn vss cparasitic c=3f
 .ends
 
 .subckt lo_prescaler inp inn vbn vcm div_out vdd vss
@@ -27,13 +46,13 @@ Xstage4 stage3p stage3n stage4p stage4n vbn vdd vss lo_div2_small
 Xoutput stage4p stage4n div_out vbn vdd vss lo_div_out
 
 * wiring estimate
-Cstage1p stage1p vss 3f
-Cstage1n stage1n vss 3f
-Cstage2p stage2p vss 3f
-Cstage2n stage2n vss 3f
-Cstage3p stage3p vss 3f
-Cstage3n stage3n vss 3f
-Cstage4p stage4p vss 3f
-Cstage4n stage4n vss 3f
-Cdiv_out div_out vss 5f
+xwire_stage1p stage1p vss cparasitic c=3f
+xwire_stage1n stage1n vss cparasitic c=3f
+xwire_stage2p stage2p vss cparasitic c=3f
+xwire_stage2n stage2n vss cparasitic c=3f
+xwire_stage3p stage3p vss cparasitic c=3f
+xwire_stage3n stage3n vss cparasitic c=3f
+xwire_stage4p stage4p vss cparasitic c=3f
+xwire_stage4n stage4n vss cparasitic c=3f
+xwire_div_out div_out vss cparasitic c=5f
 .ends

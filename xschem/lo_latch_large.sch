@@ -10,7 +10,7 @@ C {ipin.sym} -400 -320 0 0 {name=p3 lab=ckp}
 C {ipin.sym} -400 -280 0 0 {name=p4 lab=ckn}
 C {opin.sym} -300 -400 0 0 {name=p5 lab=qp}
 C {opin.sym} -300 -360 0 0 {name=p6 lab=qn}
-C {ipin.sym} -400 -240 0 0 {name=p7 lab=vbn}
+C {ipin.sym} -400 -240 0 0 {name=p7 lab=vtail}
 C {iopin.sym} -300 -320 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -300 -280 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1 w=2e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -55,9 +55,9 @@ C {lab_pin.sym} 480 0 0 0 {name=l26 lab=ckn}
 C {lab_pin.sym} 520 30 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 520 0 0 0 {name=l28 lab=vss}
 T {clock pair, switch on a large clock} 160 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M7 l=0.26u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M7 l=0.26u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l29 lab=tail}
-C {lab_pin.sym} 280 200 0 0 {name=l30 lab=vbn}
+C {lab_pin.sym} 280 200 0 0 {name=l30 lab=vtail}
 C {lab_pin.sym} 320 230 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=l32 lab=vss}
-T {6 tail units, 600 uA} 360 240 0 0 0.2 0.2 {}
+T {20 units at a quarter of the unit current, 500 uA} 360 240 0 0 0.2 0.2 {}
