@@ -24,11 +24,14 @@ Rsourcen secondaryn inn 100
 
 Xdut inp inn lop lon vbn vdd_buffer 0 lo_buffer
 Xmixer lop lon vdd 0 mixer_lo
+* output wiring of the macro, as in lo6g
+xwire_lop lop 0 cparasitic c=15f
+xwire_lon lon 0 cparasitic c=15f
 
 .option method=trap
 
 .control
-save v(lop) v(lon) v(inp) v(vbn) v(xdut.tail) v(xdut.gatep) v(xdut.gaten)
+save v(lop) v(lon) v(inp) v(vbn) v(xdut.tail) v(xdut.gatep) v(xdut.gaten) v(xdut.gate_bias)
 save v(xmixer.rfp) v(xmixer.rfn) v(xmixer.ifp) v(xmixer.ifn) i(Vsense) i(Vsecondaryp)
 tran 1p 8n 0 1p
 

@@ -11,14 +11,14 @@ C {opin.sym} -400 -560 0 0 {name=p4 lab=lon}
 C {ipin.sym} -500 -520 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -300 -600 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 -560 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -300 -200 0 0 {name=C1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -200 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -230 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} -300 -170 0 0 {name=l2 lab=gatep}
-C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=C2 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=C2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 170 0 0 {name=l3 lab=inn}
 C {lab_pin.sym} -300 230 0 0 {name=l4 lab=gaten}
-T {about 75 fF. With the gate it puts
-about 25 fF on each side of the
+T {about 97 fF. With the gate it puts
+about 28 fF on each side of the
 secondary and passes 0.7 of its swing.} -280 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -100 -200 0 0 {name=R1 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -230 0 0 {name=l5 lab=gatep}
@@ -27,13 +27,14 @@ C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=R2 w=0.5e-6 l=19e-6 model=rppd body=vs
 C {lab_pin.sym} -100 170 0 0 {name=l7 lab=gaten}
 C {lab_pin.sym} -100 230 0 0 {name=l8 lab=gate_bias}
 T {gate bias, about 10 kohm} -80 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 220 -400 0 0 {name=R3 w=4e-6 l=3.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 -400 0 0 {name=R3 w=4e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 -430 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 220 -370 0 0 {name=l10 lab=lon}
-C {sg13g2_pr/rppd.sym} 520 -400 0 0 {name=R4 w=4e-6 l=3.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 -400 0 0 {name=R4 w=4e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -430 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 520 -370 0 0 {name=l12 lab=lop}
-T {loads, about 240 ohm} 540 -410 0 0 0.2 0.2 {}
+T {loads, about 370 ohm; the swing is
+the tail current times the load} 540 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M1 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 0 {name=l13 lab=lon}
 C {lab_pin.sym} 180 -200 0 0 {name=l14 lab=gatep}
@@ -52,7 +53,7 @@ C {lab_pin.sym} 330 0 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 370 30 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 370 0 0 0 {name=l24 lab=vss}
 T {25 tail units} 390 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 -500 0 0 {name=R5 w=0.5e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 -500 0 0 {name=R5 w=0.5e-6 l=6.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -530 0 0 {name=l40 lab=vdd}
 C {lab_pin.sym} -100 -470 0 0 {name=l41 lab=gate_bias}
 C {sg13g2_pr/rppd.sym} -100 -400 0 0 {name=R6 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -61,5 +62,5 @@ C {lab_pin.sym} -100 -370 0 0 {name=l43 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=C3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -430 0 0 {name=l44 lab=gate_bias}
 C {lab_pin.sym} 0 -370 0 0 {name=l45 lab=vss}
-T {input common mode at 0.8 vdd, so the tail keeps 0.3 V at 1.08 V; vcm would starve it} -80 -560 0 0 0.2 0.2 {}
+T {input common mode at 0.85 vdd, so the tail keeps 0.2 V at 1.08 V; vcm would starve it} -80 -560 0 0 0.2 0.2 {}
 T {decoupling} 20 -380 0 0 0.2 0.2 {}
