@@ -20,12 +20,12 @@ XRtail tail_source 0 0 rppd w=35u l=3.5u b=0 m=1
 Rtail tail tail_level 30
 Vtail tail_level 0 0.6
 
-* CML tails. The 25 buffer units and the 12 of the first prescaler stage sit
-* at 0.15 V, as the buffer bench shows for inputs biased at vcm. The 18 units
-* of the later stages and the 3 of div_out sit at 0.35 V (estimate).
-XMlow low_tail vbn 0 0 sg13_lv_nmos w=185u l=0.26u ng=37 m=1
-Vlow low_tail 0 0.15
-XMhigh high_tail vbn 0 0 sg13_lv_nmos w=105u l=0.26u ng=21 m=1
+* CML tails. The 25 buffer units sit at 0.2 V, as the buffer bench shows at slow_hot.
+* The 18 units of the later prescaler stages, the 3 of div_out and the copy that
+* feeds the first stage's own mirror sit at 0.35 V (estimate).
+XMlow low_tail vbn 0 0 sg13_lv_nmos w=125u l=0.26u ng=25 m=1
+Vlow low_tail 0 0.2
+XMhigh high_tail vbn 0 0 sg13_lv_nmos w=110u l=0.26u ng=22 m=1
 Vhigh high_tail 0 0.35
 
 * one unit with its drain held at vbn, as in the interface
@@ -59,7 +59,7 @@ let excess = abs(v(vbt) - vbt_final) - 0.01 * vbt_final
 meas tran t_band when excess=0 cross=last
 
 let itail_unit_ua = -itail / 35 * 1e6
-let icml_unit_ua = -(ilow + ihigh) / 58 * 1e6
+let icml_unit_ua = -(ilow + ihigh) / 47 * 1e6
 let icml_matched_ua = imatched * 1e6
 let t_settle_ns = (t_band - t_enable) * 1e9
 let idd_bias_ma = isupply * 1e3
