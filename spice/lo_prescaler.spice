@@ -2,7 +2,8 @@
 .include lo_div2.spice
 
 * Frequency-only benches load the tank with this input stage alone, so everything the
-* secondary sees stays in it.
+* secondary sees stays in it. Nothing inside uses vcm any more; the port stays while the
+* macro and the tank benches connect it.
 .subckt lo_prescaler_input inp inn stage1p stage1n vbn vcm vdd vss
 
 * input coupling, about 38 fF for 0.35 V peak at the clock gates
