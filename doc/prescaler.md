@@ -8,29 +8,37 @@ The prescaler divides the secondary of the tank by 16 for the trim counter. Four
 |---|---|
 | lo_prescaler | inp inn vbn vcm div_out vdd vss |
 | lo_prescaler_input | inp inn stage1p stage1n vbn vcm vdd vss |
-| lo_div2_large, lo_div2_medium, lo_div2_small | inp inn outp outn vbn vdd vss |
-| lo_latch_large, lo_latch_medium, lo_latch_small | dp dn ckp ckn qp qn vbn vdd vss |
+| lo_div2_large | inp inn outp outn vtail vdd vss |
+| lo_div2_medium, lo_div2_small | inp inn outp outn vbn vdd vss |
+| lo_latch_large | dp dn ckp ckn qp qn vtail vdd vss |
+| lo_latch_medium, lo_latch_small | dp dn ckp ckn qp qn vbn vdd vss |
 | lo_div_out | inp inn out vbn vdd vss |
+
+Nothing inside the prescaler uses vcm. The port stays while the macro and the tank benches connect it.
 
 ## Latches
 
-Each latch has a sense pair and a cross-coupled hold pair on a clock pair, rppd loads and a tail of 100 uA vbn units. The loads are set for a swing of about 0.55 V, which the hold pair needs for a loop gain above 1 while the clock sits at its crossing and the hold pair has only half of the tail. A latch with less hold gain loses its state at every slow crossing and the divider settles at its balanced point, which is what happened with the first sizes we tried.
+Each latch has a sense pair and a cross-coupled hold pair on a clock pair, rppd loads and a tail. The loads are set for a swing of about 0.55 V, which the hold pair needs for a loop gain above 1 while the clock sits at its crossing and the hold pair has only half of the tail. A latch with less hold gain loses its state at every slow crossing and the divider settles at its balanced point, which is what happened with the first sizes we tried.
 
-The supply of 1.08 V leaves little room for the stack, because these devices need about 0.7 V of gate drive at the current densities used here once the body effect is counted. The tails therefore run with 0.1 V to 0.3 V across them and carry less than their nominal current.
+The supply of 1.08 V leaves little room for the stack, because these devices need about 0.7 V of gate drive at the current densities used here once the body effect is counted. The later stages run their vbn tails with 0.1 V to 0.3 V across them and carry less than their nominal current.
 
 | Cell | Tail | Clock pair | Sense pair | Hold pair | Load (W by L) |
 |---|---|---|---|---|---|
-| lo_latch_large | 6 units, 600 uA | 10 um | 8 um | 8 um | rppd 2 um by 8 um, about 1.07 kohm |
+| lo_latch_large | 20 quarter units on vtail, 500 uA | 10 um | 8 um | 8 um | rppd 2 um by 8 um, about 1.07 kohm |
 | lo_latch_medium | 4 units, 400 uA | 8 um | 6 um | 12 um | rppd 2 um by 12 um, about 1.6 kohm |
 | lo_latch_small | 2 units, 200 uA | 4 um | 3 um | 6 um | rppd 1 um by 12 um, about 3.2 kohm |
 
 All pairs use L = 0.13 um in fingers of about 2 um, and the tails use the 5 um / 0.26 um unit. The hold pair of the large latch is kept at 8 um because a wider one slowed the output enough that the first stage missed cycles at 6.9 GHz at slow_hot. The small stages get two units a latch (0.4 mA a stage against the 0.5 mA of the budget), since tails come in whole units and both latches of a pair use the same cell.
 
-## Input and clock bias
+## Input, clock bias and first-stage tail
 
-The input coupling, the clock bias and the first stage form lo_prescaler_input, so that frequency-only benches can load the tank with everything the secondary sees and leave the later stages out.
+The input coupling, the clock bias, the first stage and its tail bias form lo_prescaler_input, so that frequency-only benches can load the tank with everything the secondary sees and leave the later stages out.
 
-The secondary reaches the first stage through a 5 um x 5 um cap_cmim on each side (about 38 fF), which with the clock gates gives about 0.35 V peak at the gates for 0.6 V peak on the secondary. The clock gates are biased to vcm through rppd resistors of about 5.3 kohm. A small-signal AC run at the operating point puts the load on each side of the secondary at about 19 fF, which is an estimate because the stage runs in large signal.
+The secondary reaches the first stage through a 5 um x 5 um cap_cmim on each side (about 38 fF). With the clock gates this passes about half of the secondary's swing, 0.17 V to 0.18 V peak for 0.33 V. The clock gates are biased through rppd resistors of about 5.2 kohm to 0.85 vdd, which the prescaler makes from an rppd divider (about 3.5 kohm over 19.5 kohm, decoupled by 150 fF), as lo_buffer does for its input.
+
+The first stage has a tail bias of its own. A tail unit on vbn needs 0.22 V of drain voltage at slow_hot to stay saturated, and the stack of load, sense pair and clock switch leaves the first-stage tails less than that at 1.08 V (see the design failure note on the tail headroom). One vbn unit therefore feeds a PMOS mirror (40 um / 1 um) into four units in parallel, which make vtail, decoupled by 150 fF. The 20 tail devices of each latch run at a quarter of the unit current, where their saturation voltage (PSP vdss) is 0.158 V at slow_hot and 0.113 V at slow_cold. The short tails see a lower drain voltage than the four-unit diode, so each latch carries about 370 uA at slow_hot and 480 uA at typical. The mirror adds 0.2 mA.
+
+The wiring estimates in lo_div2 and lo_prescaler are the kit's cparasitic, so they follow the cap corner (0.9 at bcs, 1.1 at wcs).
 
 ## Output stage
 
@@ -42,20 +50,35 @@ With the hold gain above 1 on half the tail, the balanced operating point is uns
 
 ## Testbench
 
-benches/prescaler.spice drives the prescaler from a sine of 0.6 V peak on each side around vdd through 100 ohm on each side. A 100 uA current into one diode-connected tail unit makes vbn, and an rppd divider makes vcm (0.70 V at 1.2 V, 0.63 V at 1.08 V). div_out drives sg13g2_inv_1. After 4 ns the bench measures div_ratio over 4 output periods between rising crossings of vdd/2, and idd_ma and duty over the same periods. clock_max_v is the highest voltage on a clock gate.
+benches/prescaler.spice feeds the prescaler from lo_bias with 100 uA into iref and en at vdd, as the macro does. The secondary is a sine of 0.33 V peak on each side around vdd through 100 ohm on each side, the smallest swing that the amplitude row allows. A hand run of the swing_settled deck at slow_hot and code 63, made before the buffer and prescaler changes below, put 0.48 V a side on the secondary. div_out drives sg13g2_inv_1. The run lasts 4 ns plus 203 output periods at a 4 ps step.
+
+| Figure | Measure |
+|---|---|
+| div_ratio | fin times the time from the first rising crossing of vdd/2 after 4 ns to the 200th after it, over 200 |
+| count_error | tank cycles between those two edges less 16 times the rising edges of div_out counted between them |
+| stage1_tail_v | lower of the two first-stage tail voltages, each averaged over four output periods |
+| idd_ma, duty | supply current and high share of div_out over the same four periods |
+| clock_max_v | highest voltage on a clock gate |
+| input_cap_ff | capacitance a side at fin, from the fundamentals of input current and voltage over the same four periods |
+| start_ns | first rising edge of div_out |
 
 ## Results
 
-All figures are schematic figures with the estimated wire loads. Typical rows come from `signoff sim signoff/lo6g.toml prescaler --corner typical --at fin=F`. The corner rows come from hand runs of the same deck with the model sections, temperature and vdd swapped in.
+All figures are schematic figures with the estimated wire loads, from `signoff sim signoff/lo6g.toml prescaler --corner typical,slow_cold,slow_hot,fast_cold,fast_hot -j 2`. The seconds are those of each single-threaded ngspice run, two at a time on an eight-core machine, so they are close to CPU seconds.
 
-| Corner | fin (GHz) | div_ratio | fout_mhz | idd_ma | duty | clock_max_v | start_ns | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| typical | 5.2 | 16.000 | 325.00 | 2.52 | 0.477 | 1.03 | 2.4 | 31 |
-| typical | 6.0 | 16.000 | 375.00 | 2.52 | 0.473 | 1.02 | 2.8 | 23 |
-| typical | 6.9 | 16.000 | 431.25 | 2.51 | 0.469 | 1.02 | 2.5 | 24 |
-| fast_cold | 6.9 | 16.000 | 431.25 | 2.84 | 0.488 | 1.08 | 0.9 | 18 |
-| slow_hot | 5.2 | 16.000 | 325.00 | 2.05 | 0.466 | 0.97 | 2.1 | 18 |
+| Corner | fin (GHz) | div_ratio | count_error | idd_ma | duty | stage1_tail_v | clock_max_v | input_cap_ff | start_ns | Seconds |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 5.2 | 16.0000 | 0 | 2.88 | 0.477 | 0.295 | 1.19 | 19.0 | 3.3 | 371 |
+| typical | 6.9 | 16.0000 | 0 | 2.86 | 0.469 | 0.284 | 1.18 | 19.1 | 2.9 | 291 |
+| slow_cold | 5.2 | 16.0000 | 0 | 2.16 | 0.479 | 0.184 | 1.09 | 19.9 | 3.0 | 400 |
+| slow_cold | 6.9 | 16.0000 | 0 | 2.14 | 0.472 | 0.173 | 1.09 | 19.9 | 1.8 | 305 |
+| slow_hot | 5.2 | 16.0000 | 0 | 2.30 | 0.464 | 0.200 | 1.09 | 19.5 | 3.8 | 343 |
+| slow_hot | 6.9 | 16.0000 | 0 | 2.28 | 0.453 | 0.188 | 1.09 | 19.5 | 3.1 | 256 |
+| fast_cold | 5.2 | 16.0000 | 0 | 3.45 | 0.490 | 0.390 | 1.28 | 18.4 | 1.4 | 299 |
+| fast_cold | 6.9 | 16.0000 | 0 | 3.44 | 0.487 | 0.381 | 1.28 | 18.6 | 1.4 | 220 |
+| fast_hot | 5.2 | 16.0000 | 0 | 3.62 | 0.476 | 0.399 | 1.28 | 18.2 | 1.9 | 267 |
+| fast_hot | 6.9 | 16.0000 | 0 | 3.62 | 0.468 | 0.394 | 1.28 | 18.1 | 1.9 | 199 |
 
-More hand runs, once each, also gave div_ratio within 15.9998 to 16.0001: slow_hot and slow_cold at 6.9 GHz with 0.55 V peak, fast_hot at 6.9 GHz with 0.8 V peak and at 5.2 GHz with 0.55 V peak, fast_cold at 6.9 GHz with 0.8 V peak, and typical at 6.9 GHz with 0.55 V and 5.2 GHz with 0.8 V. clock_max_v reached 1.19 V in the two fast runs with 0.8 V peak. The current stays below the 3.1 mA of nominal tails at every corner run (2.97 mA at fast_hot). In the fast_cold run with 0.8 V peak, a hand check of every saved node put all prescaler nodes between -0.03 V and 1.38 V (the master outputs of the first stage overshoot vdd through the clock), so no device saw more than 1.41 V against the 1.5 V limit.
+The rows prescaler_band_edges (15.99 to 16.01), prescaler_count (exactly 0) and prescaler_tail (at least 0.16 V at slow_cold and slow_hot) are met at every corner they name. In 12-period hand runs at slow_hot the prescaler still divided by 16 at 7.2 GHz and slipped at 7.6 GHz. The lo bench puts the tank at 6.35 GHz at slow_hot and code 0, so 6.9 GHz at slow_hot is already a margin case.
 
-Mismatch samples, fast_hot at 6.9 GHz with 0.6 V and the whole oscillator with the prescaler have not been run.
+Mismatch samples and the whole oscillator with this prescaler at every corner have not been run.
