@@ -21,7 +21,7 @@ When en is low, an inverter turns on pull-downs on the reference node, vbt and v
 
 ## lo_buffer
 
-Each input takes the secondary through a 75 fF MIM and is biased through 10 kohm of rppd at 0.8 vdd, which the buffer makes itself from an rppd divider (5 kohm over 20 kohm, decoupled by 150 fF). The NMOS pair (20 um / 0.13 um, eight fingers) drives 240 ohm rppd loads, and its tail is 25 vbn units. The coupling capacitor and the gate pass about 0.7 of the secondary's swing. The input bias was first vcm, which left the tail node at 0.15 V and the tail at 1.86 mA (see the design failure note on the buffer tail). At 0.8 vdd the tail node sits at 0.31 V at typical and 0.22 V at slow_hot. The outputs drive the mixer model directly.
+Each input takes the secondary through a 97 fF MIM and is biased through 10 kohm of rppd at 0.85 vdd, which the buffer makes itself from an rppd divider (3.5 kohm over 19.5 kohm, decoupled by 150 fF). The NMOS pair (20 um / 0.13 um, eight fingers) drives rppd loads of about 370 ohm, and its tail is 25 vbn units. The coupling capacitor and the gate pass about 0.7 of the secondary's swing. The swing on the mixer is close to the tail current times the load, so the loads set it. The input bias was first vcm, which left the tail node at 0.15 V and the tail at 1.86 mA (see the design failure note on the buffer tail). With 240 ohm loads and 0.8 vdd, the mixer saw only 0.45 V at slow_hot from 0.33 V a side (see the note on the buffer swing). The tail node now sits at 0.29 V at typical and 0.20 V at slow_hot. The outputs drive the mixer model directly, and the bench adds the macro's 15 fF of output wiring on each side.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -50,21 +50,26 @@ All figures are schematic figures from `signoff sim signoff/lo6g.toml BENCH --co
 | idd_bias_ma, with the reference | 0.3 | 0.274 | 0.257 | 0.293 | bias |
 | itail_off_ua, all tails while disabled | | 0.13 | 0.0002 | 5.4 | bias |
 
-The buffer rows below were measured with the input biased at 0.8 vdd; slow_hot replaces the slow_cold column for them.
+The buffer rows below come from `signoff sim signoff/lo6g.toml buffer --corner typical,slow_cold,slow_hot,fast_cold,fast_hot -j 2`, with 0.33 V peak a side at the input through 100 ohm, measured from 5 ns to 8 ns. Each run takes about 4 s.
 
-| Figure | Target | typical | slow_hot | Bench |
-|---|---|---|---|---|
-| mixer_swing_v at 6.0 GHz | 0.5 | 0.597 | 0.575 | buffer |
-| idd_ma of the buffer at 6.0 GHz | | 2.34 | 2.00 | buffer |
-| tail_v of the buffer at 6.0 GHz | | 0.313 | 0.221 | buffer |
-| input_cap_ff a side at 6.0 GHz | | 26.3 | 25.5 | buffer |
-| vmax_v at 6.0 GHz, buffer and mixer devices | 1.5 | 1.334 | 1.255 | buffer |
+| Corner | fin (GHz) | mixer_swing_v | idd_ma | tail_v | input_cap_ff | vmax_v |
+|---|---|---|---|---|---|---|
+| typical | 5.2 | 0.666 | 2.30 | 0.286 | 30.8 | 1.243 |
+| typical | 6.9 | 0.623 | 2.31 | 0.291 | 29.4 | 1.245 |
+| slow_cold | 5.2 | 0.657 | 1.88 | 0.174 | 30.8 | 1.153 |
+| slow_cold | 6.9 | 0.604 | 1.89 | 0.179 | 29.2 | 1.155 |
+| slow_hot | 5.2 | 0.632 | 1.94 | 0.192 | 29.3 | 1.154 |
+| slow_hot | 6.9 | 0.583 | 1.96 | 0.196 | 27.8 | 1.156 |
+| fast_cold | 5.2 | 0.682 | 2.62 | 0.385 | 31.8 | 1.329 |
+| fast_cold | 6.9 | 0.646 | 2.63 | 0.390 | 30.6 | 1.331 |
+| fast_hot | 5.2 | 0.621 | 2.72 | 0.404 | 30.2 | 1.333 |
+| fast_hot | 6.9 | 0.591 | 2.73 | 0.409 | 29.2 | 1.335 |
 
-The rows buffer_band_edges (5.2 and 6.9 GHz, every corner) are in the sign-off run.
+The row buffer_band_edges asks for 0.55 V, 10 % over the 0.5 V of mixer_drive, and is met at every corner. vmax_v is the largest terminal voltage of the buffer and mixer devices against 1.5 V.
 
 ## Open points
 
-The CML tail units carry less than 100 uA where their drains sit low. The prescaler's first stage keeps its clock inputs at vcm, so its tail drains stay near 0.15 V, where a unit carries about 77 uA; the bias bench assumes that level for it (not measured there). The prescaler still divides at both band edges.
+The CML tail units carry less than 100 uA where their drains sit low. The buffer's tail node sits at 0.17 V to 0.20 V at the slow corners, below the 0.22 V that a vbn unit needs at slow_hot to stay saturated, so its 25 units carry about 1.9 mA there. The mixer still sees 0.58 V. The prescaler's first stage has a mirror of its own for this reason (see doc/prescaler.md).
 
 The vbn copy follows the supply. The half unit's drain follows vdd through the PMOS diode while the reference drain stays fixed, so a matched CML unit carries 4 % less current at slow_cold and 9 % more at fast_hot. A cascode on the copy would remove this, but it needs a gate level near 1 V that the block does not have.
 
