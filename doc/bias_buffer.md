@@ -36,7 +36,7 @@ benches/mixer_lo.spice is the LO port of a double-balanced passive mixer. Four s
 
 ## Results
 
-All figures are schematic figures from `signoff sim signoff/lo6g.toml BENCH --corner CORNER`, run from the project root. The buffer runs use 0.55 V peak a side at the input and are measured from 5 ns to 8 ns.
+All figures are schematic figures from `signoff sim signoff/lo6g.toml BENCH --corner CORNER`, run from the project root.
 
 | Figure | Target | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ All figures are schematic figures from `signoff sim signoff/lo6g.toml BENCH --co
 | itail_unit_ua, drains at 0.5 V | 97 to 103 | 98.9 | 97.3 | 100.7 | bias |
 | vbn_v (V) | | 0.511 | 0.576 | 0.450 | bias |
 | icml_matched_ua, drain at vbn | 97 to 103 | 102.4 | 95.6 | 108.9 | bias |
-| icml_unit_ua, drains at 0.15 V and 0.35 V | 97 to 103 | 82.9 | 76.0 | 89.4 | bias |
+| icml_unit_ua, drains at 0.2 V and 0.35 V | 97 to 103 | 88.2 | 80.1 | 96.2 | bias |
 | vcm_v (V) | 0.65 to 0.75 | 0.696 | 0.732 | 0.661 | bias |
 | t_settle_ns, vbt to 1 % | 15 | 13.1 | 12.7 | 13.9 | bias |
 | idd_bias_ma, with the reference | 0.3 | 0.274 | 0.257 | 0.293 | bias |
