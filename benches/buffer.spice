@@ -31,7 +31,7 @@ xwire_lon lon 0 cparasitic c=15f
 .option method=trap
 
 .control
-save v(lop) v(lon) v(inp) v(vbn) v(xdut.tail) v(xdut.gatep) v(xdut.gaten) v(xdut.gate_bias)
+save v(lop) v(lon) v(inp) v(vbn) v(xdut.tail) v(xdut.gatep) v(xdut.gaten)
 save v(xmixer.rfp) v(xmixer.rfn) v(xmixer.ifp) v(xmixer.ifn) i(Vsense) i(Vsecondaryp)
 tran 1p 8n 0 1p
 
