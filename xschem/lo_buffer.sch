@@ -18,7 +18,7 @@ C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=C2 model=cap_cmim w=8e-6 l=8e-6 m=
 C {lab_pin.sym} -300 170 0 0 {name=l3 lab=inn}
 C {lab_pin.sym} -300 230 0 0 {name=l4 lab=gaten}
 T {about 97 fF. With the gate it puts
-about 28 fF on each side of the
+about 29 fF on each side of the
 secondary and passes 0.7 of its swing.} -280 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -100 -200 0 0 {name=R1 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -230 0 0 {name=l5 lab=gatep}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 330 0 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 370 30 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 370 0 0 0 {name=l24 lab=vss}
 T {25 tail units} 390 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 -500 0 0 {name=R5 w=0.5e-6 l=6.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 -500 0 0 {name=R5 w=0.5e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -530 0 0 {name=l40 lab=vdd}
 C {lab_pin.sym} -100 -470 0 0 {name=l41 lab=gate_bias}
 C {sg13g2_pr/rppd.sym} -100 -400 0 0 {name=R6 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -62,5 +62,6 @@ C {lab_pin.sym} -100 -370 0 0 {name=l43 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=C3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -430 0 0 {name=l44 lab=gate_bias}
 C {lab_pin.sym} 0 -370 0 0 {name=l45 lab=vss}
-T {input common mode at 0.85 vdd, so the tail keeps 0.2 V at 1.08 V; vcm would starve it} -80 -560 0 0 0.2 0.2 {}
+T {input common mode at 0.8 vdd; vcm would starve the tail. Higher
+puts the gate too far above the bulk at fast_cold.} -80 -560 0 0 0.2 0.2 {}
 T {decoupling} 20 -380 0 0 0.2 0.2 {}

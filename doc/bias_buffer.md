@@ -21,7 +21,7 @@ When en is low, an inverter turns on pull-downs on the reference node, vbt and v
 
 ## lo_buffer
 
-Each input takes the secondary through a 97 fF MIM and is biased through 10 kohm of rppd at 0.85 vdd, which the buffer makes itself from an rppd divider (3.5 kohm over 19.5 kohm, decoupled by 150 fF). The NMOS pair (20 um / 0.13 um, eight fingers) drives rppd loads of about 370 ohm, and its tail is 25 vbn units. The coupling capacitor and the gate pass about 0.7 of the secondary's swing. The swing on the mixer is close to the tail current times the load, so the loads set it. The input bias was first vcm, which left the tail node at 0.15 V and the tail at 1.86 mA (see the design failure note on the buffer tail). With 240 ohm loads and 0.8 vdd, the mixer saw only 0.45 V at slow_hot from 0.33 V a side (see the note on the buffer swing). The tail node now sits at 0.29 V at typical and 0.20 V at slow_hot. The outputs drive the mixer model directly, and the bench adds the macro's 15 fF of output wiring on each side.
+Each input takes the secondary through a 97 fF MIM and is biased through 10 kohm of rppd at 0.8 vdd, which the buffer makes itself from an rppd divider (5 kohm over 20 kohm, decoupled by 150 fF). The NMOS pair (20 um / 0.13 um, eight fingers) drives rppd loads of about 370 ohm, and its tail is 25 vbn units. The coupling capacitor and the gate pass about 0.7 of the secondary's swing. The swing on the mixer is close to the tail current times the load, so the loads set it. The input bias was first vcm, which left the tail node at 0.15 V and the tail at 1.86 mA (see the design failure note on the buffer tail). With 240 ohm loads, the mixer saw only 0.45 V at slow_hot from 0.33 V a side (see the note on the buffer swing). A bias of 0.85 vdd raised the tail node by 30 mV but not the swing, and put the input gates 1.61 V above the bulk in a lo run at fast_cold and code 0, against the 1.65 V of device_gate_bulk. The tail node sits at 0.25 V at typical and 0.17 V at slow_hot. The outputs drive the mixer model directly, and the bench adds the macro's 15 fF of output wiring on each side.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -54,22 +54,22 @@ The buffer rows below come from `signoff sim signoff/lo6g.toml buffer --corner t
 
 | Corner | fin (GHz) | mixer_swing_v | idd_ma | tail_v | input_cap_ff | vmax_v |
 |---|---|---|---|---|---|---|
-| typical | 5.2 | 0.666 | 2.30 | 0.286 | 30.8 | 1.243 |
-| typical | 6.9 | 0.623 | 2.31 | 0.291 | 29.4 | 1.245 |
-| slow_cold | 5.2 | 0.657 | 1.88 | 0.174 | 30.8 | 1.153 |
-| slow_cold | 6.9 | 0.604 | 1.89 | 0.179 | 29.2 | 1.155 |
-| slow_hot | 5.2 | 0.632 | 1.94 | 0.192 | 29.3 | 1.154 |
-| slow_hot | 6.9 | 0.583 | 1.96 | 0.196 | 27.8 | 1.156 |
-| fast_cold | 5.2 | 0.682 | 2.62 | 0.385 | 31.8 | 1.329 |
-| fast_cold | 6.9 | 0.646 | 2.63 | 0.390 | 30.6 | 1.331 |
-| fast_hot | 5.2 | 0.621 | 2.72 | 0.404 | 30.2 | 1.333 |
-| fast_hot | 6.9 | 0.591 | 2.73 | 0.409 | 29.2 | 1.335 |
+| typical | 5.2 | 0.677 | 2.23 | 0.247 | 30.5 | 1.183 |
+| typical | 6.9 | 0.631 | 2.24 | 0.252 | 29.1 | 1.186 |
+| slow_cold | 5.2 | 0.645 | 1.77 | 0.141 | 30.1 | 1.100 |
+| slow_cold | 6.9 | 0.590 | 1.78 | 0.144 | 28.5 | 1.102 |
+| slow_hot | 5.2 | 0.630 | 1.84 | 0.162 | 28.7 | 1.101 |
+| slow_hot | 6.9 | 0.578 | 1.85 | 0.165 | 27.3 | 1.103 |
+| fast_cold | 5.2 | 0.699 | 2.55 | 0.340 | 31.5 | 1.264 |
+| fast_cold | 6.9 | 0.659 | 2.56 | 0.344 | 30.3 | 1.266 |
+| fast_hot | 5.2 | 0.649 | 2.66 | 0.361 | 30.0 | 1.267 |
+| fast_hot | 6.9 | 0.614 | 2.66 | 0.366 | 28.9 | 1.269 |
 
 The row buffer_band_edges asks for 0.55 V, 10 % over the 0.5 V of mixer_drive, and is met at every corner. vmax_v is the largest terminal voltage of the buffer and mixer devices against 1.5 V.
 
 ## Open points
 
-The CML tail units carry less than 100 uA where their drains sit low. The buffer's tail node sits at 0.17 V to 0.20 V at the slow corners, below the 0.22 V that a vbn unit needs at slow_hot to stay saturated, so its 25 units carry about 1.9 mA there. The mixer still sees 0.58 V. The prescaler's first stage has a mirror of its own for this reason (see doc/prescaler.md).
+The CML tail units carry less than 100 uA where their drains sit low. The buffer's tail node sits at 0.14 V to 0.17 V at the slow corners, below the 0.22 V that a vbn unit needs at slow_hot to stay saturated, so its 25 units carry about 1.8 mA there. The mixer still sees 0.58 V. The prescaler's first stage has a mirror of its own for this reason (see doc/prescaler.md).
 
 The vbn copy follows the supply. The half unit's drain follows vdd through the PMOS diode while the reference drain stays fixed, so a matched CML unit carries 4 % less current at slow_cold and 9 % more at fast_hot. A cascode on the copy would remove this, but it needs a gate level near 1 V that the block does not have.
 
