@@ -13,8 +13,8 @@ XCinn inn clockn cap_cmim w=5u l=5u m=1
 XRclockp clockp clock_bias vss rppd w=0.5u l=10u b=0 m=1
 XRclockn clockn clock_bias vss rppd w=0.5u l=10u b=0 m=1
 
-* Clock common mode at 0.85 vdd from a divider, as lo_buffer biases its input. At vcm the first-stage tails sat
-* at 0.09 V at slow_hot, well below the 0.22 V that a tail unit needs.
+* Clock common mode at 0.85 vdd from a divider, as lo_buffer biases its input.
+* At vcm the first-stage tails sat at 0.09 V at slow_hot.
 XRbiastop vdd clock_bias vss rppd w=0.5u l=6.7u b=0 m=1
 XRbiasbottom clock_bias vss vss rppd w=0.5u l=38u b=0 m=1
 * decoupling
