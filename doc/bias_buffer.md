@@ -21,7 +21,7 @@ When en is low, an inverter turns on pull-downs on the reference node, vbt and v
 
 ## lo_buffer
 
-Each input takes the secondary through a 75 fF MIM and is biased through 10 kohm of rppd at 0.8 vdd, which the buffer makes itself from an rppd divider (5 kohm over 20 kohm, decoupled by 150 fF). The NMOS pair (20 um / 0.13 um, eight fingers) drives 240 ohm rppd loads, and its tail is 25 vbn units. The coupling capacitor and the gate pass about 0.7 of the secondary's swing. The input bias was first vcm, which left the tail node at 0.15 V and the tail at 1.86 mA (see the design failure note on the buffer tail). At 0.8 vdd the tail node sits at 0.31 V at typical and 0.22 V at slow_hot. The outputs drive the mixer model directly.
+Each input takes the secondary through a 97 fF MIM and is biased through 10 kohm of rppd at 0.8 vdd, which the buffer makes itself from an rppd divider (5 kohm over 20 kohm, decoupled by 150 fF). The NMOS pair (20 um / 0.13 um, eight fingers) drives rppd loads of about 370 ohm, and its tail is 25 vbn units. The coupling capacitor and the gate pass about 0.7 of the secondary's swing. The swing on the mixer is close to the tail current times the load, so the loads set it. The input bias was first vcm, which left the tail node at 0.15 V and the tail at 1.86 mA (see the design failure note on the buffer tail). With 240 ohm loads, the mixer saw only 0.45 V at slow_hot from 0.33 V a side (see the note on the buffer swing). A bias of 0.85 vdd raised the tail node by 30 mV but not the swing, and put the input gates 1.61 V above the bulk in a lo run at fast_cold and code 0, against the 1.65 V of device_gate_bulk. The tail node sits at 0.25 V at typical and 0.17 V at slow_hot. The outputs drive the mixer model directly, and the bench adds the macro's 15 fF of output wiring on each side.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -36,7 +36,7 @@ benches/mixer_lo.spice is the LO port of a double-balanced passive mixer. Four s
 
 ## Results
 
-All figures are schematic figures from `signoff sim signoff/lo6g.toml BENCH --corner CORNER`, run from the project root. The buffer runs use 0.55 V peak a side at the input and are measured from 5 ns to 8 ns.
+All figures are schematic figures from `signoff sim signoff/lo6g.toml BENCH --corner CORNER`, run from the project root.
 
 | Figure | Target | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -44,27 +44,32 @@ All figures are schematic figures from `signoff sim signoff/lo6g.toml BENCH --co
 | itail_unit_ua, drains at 0.5 V | 97 to 103 | 98.9 | 97.3 | 100.7 | bias |
 | vbn_v (V) | | 0.511 | 0.576 | 0.450 | bias |
 | icml_matched_ua, drain at vbn | 97 to 103 | 102.4 | 95.6 | 108.9 | bias |
-| icml_unit_ua, drains at 0.15 V and 0.35 V | 97 to 103 | 82.9 | 76.0 | 89.4 | bias |
+| icml_unit_ua, drains at 0.2 V and 0.35 V | 97 to 103 | 88.2 | 80.1 | 96.2 | bias |
 | vcm_v (V) | 0.65 to 0.75 | 0.696 | 0.732 | 0.661 | bias |
 | t_settle_ns, vbt to 1 % | 15 | 13.1 | 12.7 | 13.9 | bias |
 | idd_bias_ma, with the reference | 0.3 | 0.274 | 0.257 | 0.293 | bias |
 | itail_off_ua, all tails while disabled | | 0.13 | 0.0002 | 5.4 | bias |
 
-The buffer rows below were measured with the input biased at 0.8 vdd; slow_hot replaces the slow_cold column for them.
+The buffer rows below come from `signoff sim signoff/lo6g.toml buffer --corner typical,slow_cold,slow_hot,fast_cold,fast_hot -j 2`, with 0.33 V peak a side at the input through 100 ohm, measured from 5 ns to 8 ns. Each run takes about 4 s.
 
-| Figure | Target | typical | slow_hot | Bench |
-|---|---|---|---|---|
-| mixer_swing_v at 6.0 GHz | 0.5 | 0.597 | 0.575 | buffer |
-| idd_ma of the buffer at 6.0 GHz | | 2.34 | 2.00 | buffer |
-| tail_v of the buffer at 6.0 GHz | | 0.313 | 0.221 | buffer |
-| input_cap_ff a side at 6.0 GHz | | 26.3 | 25.5 | buffer |
-| vmax_v at 6.0 GHz, buffer and mixer devices | 1.5 | 1.334 | 1.255 | buffer |
+| Corner | fin (GHz) | mixer_swing_v | idd_ma | tail_v | input_cap_ff | vmax_v |
+|---|---|---|---|---|---|---|
+| typical | 5.2 | 0.677 | 2.23 | 0.247 | 30.5 | 1.183 |
+| typical | 6.9 | 0.631 | 2.24 | 0.252 | 29.1 | 1.186 |
+| slow_cold | 5.2 | 0.645 | 1.77 | 0.141 | 30.1 | 1.100 |
+| slow_cold | 6.9 | 0.590 | 1.78 | 0.144 | 28.5 | 1.102 |
+| slow_hot | 5.2 | 0.630 | 1.84 | 0.162 | 28.7 | 1.101 |
+| slow_hot | 6.9 | 0.578 | 1.85 | 0.165 | 27.3 | 1.103 |
+| fast_cold | 5.2 | 0.699 | 2.55 | 0.340 | 31.5 | 1.264 |
+| fast_cold | 6.9 | 0.659 | 2.56 | 0.344 | 30.3 | 1.266 |
+| fast_hot | 5.2 | 0.649 | 2.66 | 0.361 | 30.0 | 1.267 |
+| fast_hot | 6.9 | 0.614 | 2.66 | 0.366 | 28.9 | 1.269 |
 
-The rows buffer_band_edges (5.2 and 6.9 GHz, every corner) are in the sign-off run.
+The row buffer_band_edges asks for 0.55 V, 10 % over the 0.5 V of mixer_drive, and is met at every corner. vmax_v is the largest terminal voltage of the buffer and mixer devices against 1.5 V.
 
 ## Open points
 
-The CML tail units carry less than 100 uA where their drains sit low. The prescaler's first stage keeps its clock inputs at vcm, so its tail drains stay near 0.15 V, where a unit carries about 77 uA; the bias bench assumes that level for it (not measured there). The prescaler still divides at both band edges.
+The CML tail units carry less than 100 uA where their drains sit low. The buffer's tail node sits at 0.14 V to 0.17 V at the slow corners, below the 0.22 V that a vbn unit needs at slow_hot to stay saturated, so its 25 units carry about 1.8 mA there. The mixer still sees 0.58 V. The prescaler's first stage has a mirror of its own for this reason (see doc/prescaler.md).
 
 The vbn copy follows the supply. The half unit's drain follows vdd through the PMOS diode while the reference drain stays fixed, so a matched CML unit carries 4 % less current at slow_cold and 9 % more at fast_hot. A cascode on the copy would remove this, but it needs a gate level near 1 V that the block does not have.
 
