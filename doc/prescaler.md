@@ -81,4 +81,4 @@ All figures are schematic figures with the estimated wire loads, from `signoff s
 
 The rows prescaler_band_edges (15.99 to 16.01), prescaler_count (exactly 0) and prescaler_tail (at least 0.16 V at slow_cold and slow_hot) are met at every corner they name. In 12-period hand runs at slow_hot the prescaler still divided by 16 at 7.2 GHz and slipped at 7.6 GHz. The lo bench puts the tank at 6.35 GHz at slow_hot and code 0, so 6.9 GHz at slow_hot is already a margin case.
 
-Mismatch samples and the whole oscillator with this prescaler at every corner have not been run.
+Lo runs of the whole macro with this prescaler and buffer, at slow_hot code 63 and fast_cold code 0, divided by 15.9994 and 15.9996. The clock gates reached 1.54 V above the bulk at fast_cold code 0, against the 1.65 V of device_gate_bulk. Mismatch samples and the other corners and codes of the whole oscillator have not been run.
