@@ -54,6 +54,11 @@ def test_noise_node_pivot_that_converged_by_source_stepping_passes():
     assert spice.failure_lines(log) == []
 
 
+def test_resistor_flow_node_pivot_that_converged_passes():
+    log = "Warning: singular matrix:  check node n.xbias.xr2.nr1#flow(b_re2)\nNote: Dynamic gmin stepping completed\n"
+    assert spice.failure_lines(log) == []
+
+
 def test_noise_node_pivot_without_stepping_fails():
     assert spice.failure_lines(NOISE_PIVOT) == [NOISE_PIVOT.strip()]
 
