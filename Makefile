@@ -61,7 +61,7 @@ signoff: setup all
 JOBS ?= 4
 ALL_CODES := $(shell seq -s, 0 63)
 .PHONY: sweeps crossings
-sweeps: setup all
+sweeps: setup all layout reduced
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	-signoff sim signoff/lo6g.toml swing_settled --corner slow_hot,fast_cold --at code=$(ALL_CODES) \
 		-j $(JOBS) --out $(BUILD)/sweeps/swing > $(BUILD)/sweeps.log 2>&1
@@ -70,8 +70,12 @@ sweeps: setup all
 		--table doc/sweeps/swing_stress.md --plot doc/sweeps/swing_stress.png
 
 CROSSINGS := slow_cold_high,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives
-crossings: setup all
-	-signoff sim doc/crossings/core.toml bias bank_ac bank swing_settled --corner $(CROSSINGS) \
+crossings: setup all layout reduced
+	-signoff sim doc/crossings/core.toml bias bank_ac bank swing_settled buffer prescaler --corner $(CROSSINGS) \
 		-j $(JOBS) --out $(BUILD)/crossings/core > $(BUILD)/crossings_core.log 2>&1
 	cp $(BUILD)/crossings/core/spec/table.md doc/crossings/core_table.md
+	-signoff sim doc/crossings/core.toml steps --samples 0 \
+		--corner slow_devices_fast_passives,fast_devices_slow_passives \
+		-j $(JOBS) --out $(BUILD)/crossings/steps > $(BUILD)/crossings_steps.log 2>&1
+	cp $(BUILD)/crossings/steps/spec/table.md doc/crossings/steps_table.md
 include layout/layout.mk

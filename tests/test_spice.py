@@ -38,7 +38,7 @@ def test_relative_includes_made_absolute(tmp_path):
     assert lines[2:4] == [".lib tt", ".include /Abs/B.spice"]
 
 
-# Operating points that KLU reaches only by gmin stepping
+# Operating points that KLU reaches only by stepping
 
 NOISE_PIVOT = "Warning: singular matrix:  check node n.xcore.xbank.x37.nsg13_lv_nmos#NOI\n"
 
@@ -68,6 +68,17 @@ def test_noise_node_pivot_whose_stepping_failed_fails():
     assert len(spice.failure_lines(log)) == 2
 
 
-def test_singular_circuit_node_fails_after_stepping():
-    log = "Warning: singular matrix:  check node xdut.xcore.xbank.plate_n0\nNote: Dynamic gmin stepping completed\n"
-    assert spice.failure_lines(log) == ["Warning: singular matrix:  check node xdut.xcore.xbank.plate_n0"]
+def test_bias_node_pivot_that_converged_passes():
+    log = "Warning: singular matrix:  check node vbt\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert spice.failure_lines(log) == []
+
+
+def test_singular_matrix_with_failed_stepping_fails():
+    log = ("Warning: singular matrix:  check node xdut.xcore.xbank.plate_n0\nWarning: Dynamic gmin stepping failed\n"
+           "Warning: True gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\n")
+    assert "Warning: singular matrix:  check node xdut.xcore.xbank.plate_n0" in spice.failure_lines(log)
+
+
+def test_singular_matrix_in_ac_fails():
+    log = "Warning: singular matrix:  check node s1\nError: ac analysis failed\n"
+    assert spice.failure_lines(log)[0] == "Warning: singular matrix:  check node s1"

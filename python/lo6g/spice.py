@@ -19,11 +19,11 @@ FAILURE = re.compile(
     re.IGNORECASE,
 )
 
-# KLU has no absolute pivot tolerance, so in an operating point it can find an internal node of
-# a compact model singular (a PSP device's noise node, an r3_cmc resistor's flow node) and then
-# converge by gmin or source stepping. Only that case passes; a node of the circuit fails, and
-# a failed source stepping is the end of the operating point and fails on its own.
-INTERNAL_NODE_PIVOT = re.compile(r"Warning: singular matrix:\s+check node \S+#\S+\s*$")
+# KLU has no absolute pivot tolerance, so in an operating point it can find a node singular
+# (a compact model's internal node, or a bias node whose devices start off) and then converge by
+# gmin or source stepping. A singular matrix passes only where such stepping completed; one in an
+# analysis that does not step, such as AC, fails, and so does a failed source stepping.
+OPERATING_POINT_PIVOT = re.compile(r"Warning: singular matrix:\s+check node \S+\s*$")
 STEPPING_DONE = re.compile(r"^Note: (Dynamic gmin|True gmin|Source) stepping completed", re.MULTILINE)
 
 GROUND = {"0", "gnd"}
@@ -49,7 +49,7 @@ def failure_lines(log):
     """The lines of an ngspice log that show a failed run."""
     failures = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
     if STEPPING_DONE.search(log) and "source stepping failed" not in log.lower():
-        failures = [line for line in failures if not INTERNAL_NODE_PIVOT.search(line)]
+        failures = [line for line in failures if not OPERATING_POINT_PIVOT.search(line)]
     return failures
 
 

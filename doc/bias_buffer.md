@@ -2,11 +2,11 @@
 
 ## lo_bias
 
-The bench reference current flows into a diode-connected pair-tail unit (sg13_lv_nmos 10 um / 0.5 um, two fingers, over one rppd of 1 um / 3.5 um). Its gate is vbt, so the 35 tail units of lo_pair copy 100 uA each. vbt leaves the block through a 520 ohm rppd. Together with the 1.5 pF of tail gates that resistor forms the low-pass towards the pair. A 150 fF MIM on the reference side shorts the 12 GHz ripple that the tail gates couple back through their gate-drain capacitance, so the ripple stays off the reference. The filter is small on purpose. The reference itself has only 100 uA to charge about 1.7 pF from vss after enable, and a larger resistor or capacitor pushes vbt past 15 ns.
+The bench reference current flows into a diode-connected pair-tail unit (sg13_lv_nmos 10 um / 0.5 um, two fingers, over one rppd of 1 um / 3.5 um). Its gate is vbt, so the tail units of lo_pair copy 100 uA each. vbt leaves the block through a 520 ohm rppd. Together with the 1.5 pF of tail gates that resistor forms the low-pass towards the pair. A 150 fF MIM on the reference side shorts the 12 GHz ripple that the tail gates couple back through their gate-drain capacitance, so the ripple stays off the reference. The filter is small on purpose. The reference itself has only 100 uA to charge about 1.7 pF from vss after enable, and a larger resistor or capacitor pushes vbt past 15 ns.
 
 vbn is made by a half unit (5 um / 0.5 um over two unit resistors in series) that copies 50 uA into a PMOS mirror of 20 um / 1 um. The mirror output is twice the diode and feeds 100 uA into a diode-connected CML tail unit (5 um / 0.26 um), which is decoupled by 1 pF of MIM. The PMOS devices are wide so that the copy keeps its drain above 0.3 V at 1.08 V and cold.
 
-vcm is the gate of a small diode-connected NMOS (0.5 um / 0.13 um) fed by 20 uA through a 25 kohm rppd from vdd, and is decoupled by 0.6 pF. We chose a level that follows the threshold rather than a resistive divider. The CML inputs biased at vcm need about 0.65 V of gate-source voltage, which rises at slow and cold corners. A divider from vdd falls there instead, by about 70 mV at slow_cold, and starves the tails of the prescaler's first stage. The vcm branch stays on while the block is disabled, so the bank's bottom plates keep their bias through enable.
+vcm is the gate of a small diode-connected NMOS (0.5 um / 0.13 um) fed by 20 uA through a 25 kohm rppd from vdd, and is decoupled by 0.6 pF. The level follows the threshold rather than a resistive divider. The CML inputs biased at vcm need about 0.65 V of gate-source voltage, which rises at slow and cold corners. A divider from vdd falls there instead, by about 70 mV at slow_cold, and starves the tails of the prescaler's first stage. The vcm branch stays on while the block is disabled, so the bank's bottom plates keep their bias through enable.
 
 When en is low, an inverter turns on pull-downs on the reference node, vbt and vbn, and a PMOS pull-up turns the mirror off. The reference current then flows into the reference pull-down. When en rises, nothing else is needed, because the reference is fed from outside and the block has no self-biased loop.
 
@@ -73,4 +73,4 @@ The CML tail units carry less than 100 uA where their drains sit low. The buffer
 
 The vbn copy follows the supply. The half unit's drain follows vdd through the PMOS diode while the reference drain stays fixed, so a matched CML unit carries 4 % less current at slow_cold and 9 % more at fast_hot. A cascode on the copy would remove this, but it needs a gate level near 1 V that the block does not have.
 
-The off current at fast_hot is the subthreshold leakage of the 35 tail units with their gates at vss (about 4 uA).
+The off current at fast_hot is the subthreshold leakage of the pair's tail units with their gates at vss (about 4 uA).

@@ -18,7 +18,7 @@ Nothing inside the prescaler uses vcm. The port stays while the macro and the ta
 
 ## Latches
 
-Each latch has a sense pair and a cross-coupled hold pair on a clock pair, rppd loads and a tail. The loads are set for a swing of about 0.55 V, which the hold pair needs for a loop gain above 1 while the clock sits at its crossing and the hold pair has only half of the tail. A latch with less hold gain loses its state at every slow crossing and the divider settles at its balanced point, which is what happened with the first sizes we tried.
+Each latch has a sense pair and a cross-coupled hold pair on a clock pair, rppd loads and a tail. The loads are set for a swing of about 0.55 V, which the hold pair needs for a loop gain above 1 while the clock sits at its crossing and the hold pair has only half of the tail. A latch with less hold gain loses its state at every slow crossing and the divider settles at its balanced point, as the first sizes did.
 
 The supply of 1.08 V leaves little room for the stack, because these devices need about 0.7 V of gate drive at the current densities used here once the body effect is counted. The later stages run their vbn tails with 0.1 V to 0.3 V across them and carry less than their nominal current.
 
