@@ -73,9 +73,11 @@ CROSSINGS := slow_cold_high,fast_hot_low,slow_devices_fast_passives,fast_devices
 crossings: setup all layout reduced
 	-signoff sim doc/crossings/core.toml bias bank_ac bank swing_settled buffer prescaler --corner $(CROSSINGS) \
 		-j $(JOBS) --out $(BUILD)/crossings/core > $(BUILD)/crossings_core.log 2>&1
-	cp $(BUILD)/crossings/core/spec/table.md doc/crossings/core_table.md
+	{ echo 'Written by make crossings from signoff sim doc/crossings/core.toml, extracted pair and bank.'; echo; \
+	  cat $(BUILD)/crossings/core/spec/table.md; } > doc/crossings/core_table.md
 	-signoff sim doc/crossings/core.toml steps --samples 0 \
 		--corner slow_devices_fast_passives,fast_devices_slow_passives \
 		-j $(JOBS) --out $(BUILD)/crossings/steps > $(BUILD)/crossings_steps.log 2>&1
-	cp $(BUILD)/crossings/steps/spec/table.md doc/crossings/steps_table.md
+	{ echo 'Written by make crossings from signoff sim doc/crossings/core.toml steps, extracted pair and bank.'; echo; \
+	  cat $(BUILD)/crossings/steps/spec/table.md; } > doc/crossings/steps_table.md
 include layout/layout.mk

@@ -133,10 +133,12 @@ found by reading and hand calculation.
      - high
      - cap_cmim leaves its plate parasitics to extraction, which the first budget put at
        about 9 fF at code 0.
-     - A unit tile was drawn and extracted first. It adds 1.9 fF to a unit's off capacitance
-       and 1.5 fF to its on capacitance, so the extracted bank was 130 fF above its schematic at
-       code 0. The bank is sized on the extracted netlist: 3.10 um unit MIMs and a 7.8 um
-       fixed MIM, against 3.05 um and 11.42 um sized on the schematic.
+     - A unit tile was drawn and extracted first. It adds 2.0 fF to a unit's off capacitance
+       and 1.5 fF to its on capacitance, so the extracted bank was about 117 fF above its
+       schematic at code 0. The bank is sized on the extracted netlist: 3.10 um unit MIMs, a
+       16 um switch and a 7.30 um fixed MIM, against 3.05 um, 15 um and 11.42 um sized on the
+       schematic. Metal5 shields between the tiles keep the steps equal
+       (doc/failures/bank_plate_coupling.md).
      - Rows bank_c_code0 and bank_c_code63 in lo6g_core.toml, and trim_range_high at the slow
        corners on the extracted core.
    * - DR13
@@ -156,7 +158,10 @@ found by reading and hand calculation.
        and stress rows away from codes 0 and 63 run 16 ns at a 2 ps step. The lo bench runs
        44 ns. The extracted core is simulated with its fingers merged and KLU, which the
        per-finger netlist made about ten times slower (doc/failures/finger_netlists.md).
-     - The README's table of CPU seconds for each bench and the sign-off's total.
+       The sign-off still needs about 490 CPU minutes, 212 of them in the 15 lo runs, and
+       the budget stands on signoff/pending as cpu-budget.
+     - The README's table of CPU seconds for each bench and the sign-off's total, from
+       `make signoff`.
 
 Repairs
 -------
@@ -192,17 +197,18 @@ Repairs
      - The stress figure reads gate-source, gate-drain and drain-source voltages only, and every
        stress run held one code. Gate-bulk and junction peaks are figures of their own, and a
        run steps the code 32, 48, 40, 44 while the oscillator runs.
-     - Rows device_gate_bulk, device_junction, code_step_stress and code_step_plate_low. The
-       last is unmet after three recorded attempts (doc/failures/plate_excursion.md) and stands
-       on signoff/pending.
+     - Rows device_gate_bulk, device_junction, code_step_stress and code_step_plate_low.
+       device_gate_bulk, code_step_stress and code_step_plate_low are unmet after three
+       recorded attempts each (doc/failures/gate_bulk.md, doc/failures/plate_excursion.md)
+       and stand on signoff/pending.
    * - R3.5
      - bank_unit_q measured the whole bank, whose fixed MIM flattered the switches. The figure
-       is now the Q of the capacitance that the codes add to code 0, and the switch is 15 um in
-       four fingers (doc/failures/bank_switch_q.md).
+       is now the Q of the capacitance that the codes add to code 0, and the switch is 16 um in
+       four fingers (doc/failures/bank_switch_q.md, doc/failures/bank_plate_coupling.md).
      - Row bank_unit_q at the slow corners (bank_ac bench).
    * - R3.6
      - The prescaler's first stage ran its tails at 0.08 to 0.11 V at slow_hot. Its clock is
-       biased at 0.85 vdd, as the buffer's input is, and its tails run from a mirror of their
+       biased at 0.85 vdd from a divider of its own, and its tails run from a mirror of their
        own at a quarter of the unit current (doc/failures/prescaler_tail_headroom.md).
      - Row prescaler_tail at the slow corners.
    * - R3.7

@@ -1,12 +1,12 @@
 # lo6g drawn core for batch Magic, run from an empty folder under build/
 
 # bank sizes, equal to xschem/make_trim_bank.py
-set unit_mim 3.05
-set switch_width 15.0
+set unit_mim 3.10
+set switch_width 16.0
 set switch_fingers 4
 set bias_width 0.5
 set bias_length 40.0
-set fixed_mim 7.95
+set fixed_mim 7.30
 set inverter_width 0.5
 
 # pair sizes, equal to xschem/lo_pair.sch: total width and fingers of each device,
@@ -175,6 +175,15 @@ proc tile {name dummy} {
 tile bank_tile 0
 tile bank_dummy 1
 
+# Metal5 shield on a tie line, between the bottom plates of neighbouring tiles. Facing each
+# other across 1.2 um, the plates of different bits coupled by 0.2 fF, so a bit's step
+# depended on whether its neighbours were on and the steps spread by 3.4 %.
+proc shield {x y0} {
+    global plate
+    rect m5 [expr {$x - 0.2}] [expr {$y0 - $plate / 2.0 - 0.3}] [expr {$x + 0.2}] [expr {$y0 + $plate / 2.0 + 0.3}]
+    stack [expr {$x - 0.2}] [expr {$y0 + 1.3}] [expr {$x + 0.2}] [expr {$y0 + 1.7}] 1 5
+}
+
 # one unit alone, for its extraction: the tie lines on both sides, its share of the
 # two row buses, and the bias feet joined on Metal3
 load lo_bank_unit
@@ -184,6 +193,7 @@ foreach xt [list [expr {-$pitch_x / 2.0}] [expr {$pitch_x / 2.0}]] {
     rect psd [expr {$xt - 0.3}] -0.6 [expr {$xt + 0.3}] 0.6
     rect psc [expr {$xt - 0.15}] -0.45 [expr {$xt + 0.15}] 0.45
     rect m1 [expr {$xt - 0.2}] $tile_bottom [expr {$xt + 0.2}] $tile_top
+    shield $xt 0
 }
 pin vss m1 [expr {$pitch_x / 2.0 - 0.2}] [expr {$tile_top - 1.0}] [expr {$pitch_x / 2.0 + 0.2}] $tile_top
 pin gp m7 [expr {-$pitch_x / 2.0}] $bus_inner [expr {$pitch_x / 2.0}] $bus_outer
@@ -231,6 +241,7 @@ proc tie_line {x row} {
     global pitch_y tile_bottom tile_top channel tracks
     set y0 [expr {$row * $pitch_y}]
     rect m1 [expr {$x - 0.2}] [expr {$y0 + $tile_bottom - $channel}] [expr {$x + 0.2}] [expr {$y0 + $tile_top}]
+    shield $x $y0
     rect psd [expr {$x - 0.3}] [expr {$y0 - 0.6}] [expr {$x + 0.3}] [expr {$y0 + 0.6}]
     rect psc [expr {$x - 0.15}] [expr {$y0 - 0.45}] [expr {$x + 0.15}] [expr {$y0 + 0.45}]
     set yv [track_y $row [expr {[llength $tracks] - 1}]]

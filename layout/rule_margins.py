@@ -131,8 +131,10 @@ def wide_space_margin(metal, rules, dbu, search=SEARCH_UM):
         wide = metal.sized(-half).sized(half) & metal
         if wide.is_empty():
             continue
+        # Unshielded: wide is part of metal, so a shielded check let every wide line hide a wide
+        # neighbour behind its own copy, and the nearest pair is the smallest distance either way.
         pairs = metal.separation_check(wide, round((space + search) / dbu), False, db.Region.Projection, None,
-                                       round(run / dbu) + 1, None)
+                                       round(run / dbu) + 1, None, False)
         margins += [pair.distance() * dbu - space for pair in pairs.each()]
     return min(margins) if margins else None
 

@@ -13,7 +13,7 @@ XCinn inn clockn cap_cmim w=5u l=5u m=1
 XRclockp clockp clock_bias vss rppd w=0.5u l=10u b=0 m=1
 XRclockn clockn clock_bias vss rppd w=0.5u l=10u b=0 m=1
 
-* Clock common mode at 0.85 vdd from a divider, as lo_buffer biases its input.
+* Clock common mode at 0.85 vdd from a divider.
 * At vcm the first-stage tails sat at 0.09 V at slow_hot.
 XRbiastop vdd clock_bias vss rppd w=0.5u l=6.7u b=0 m=1
 XRbiasbottom clock_bias vss vss rppd w=0.5u l=38u b=0 m=1

@@ -84,6 +84,12 @@ def test_wide_metal2_neighbour(tmp_path, space, margin):
     assert found["wide_space_margin_um"] == pytest.approx(margin, abs=1e-6)
 
 
+@pytest.mark.parametrize("space, margin", [(0.23, -0.01), (0.25, 0.01)])
+def test_two_wide_lines_side_by_side(tmp_path, space, margin):
+    boxes = transistor_and_tie(5.0) + [(METAL2, 0, 0, 4.3, 4.3), (METAL2, 4.3 + space, -0.3, 4.7 + space, 4.6)]
+    assert figures(tmp_path, boxes)["metal2_wide_space_margin_um"] == pytest.approx(margin, abs=1e-6)
+
+
 @pytest.mark.parametrize("run, applies", [(0.9, False), (1.1, True)])
 def test_parallel_run_on_both_sides_of_the_limit(tmp_path, run, applies):
     boxes = transistor_and_tie(5.0) + [(METAL2, 0, 0, 0.5, 20), (METAL2, 0.73, 0, 0.93, run)] + \

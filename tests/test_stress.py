@@ -10,16 +10,18 @@ CASES = Path(__file__).parent / "cases"
 NODES = "a,b,c,0"
 
 
-def measures(tmp_path, netlist_text, top="cell", nodes=NODES):
+def measures(tmp_path, netlist_text, top="cell", nodes=NODES, start=None):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(netlist_text)
     output = tmp_path / "stress.spice"
-    code = stress.main([str(netlist), "--top", top, "--instance", "xdut", "--nodes", nodes, "--output", str(output)])
+    window = ["--start", start] if start else []
+    code = stress.main([str(netlist), "--top", top, "--instance", "xdut", "--nodes", nodes, "--output", str(output),
+                        *window])
     return code, output
 
 
-def simulate(tmp_path, netlist_text, sources):
-    code, output = measures(tmp_path, netlist_text)
+def simulate(tmp_path, netlist_text, sources, start=None):
+    code, output = measures(tmp_path, netlist_text, start=start)
     assert code == 0
     deck = "\n".join(["* stress test", f".include {tmp_path / 'cell.spice'}", f".include {output}",
                       *sources, "xdut a b c 0 cell", ".tran 10p 2n", ".end", ""])
@@ -60,6 +62,15 @@ def test_peak_over_time(tmp_path):
                       ["va a 0 sin(0.5 0.8 1e9)", "vb b 0 0.4", "vc c 0 0.4"])
     assert values["stress_xdut_xm2"] == pytest.approx(1.3, abs=2e-3)
     assert values["vmax_v"] == pytest.approx(values["stress_xdut_xm2"], abs=1e-5)
+
+
+@pytest.mark.parametrize("start, peak", [(None, 1.5), ("1n", 0.5)])
+def test_peak_from_start(tmp_path, start, peak):
+    # |Vgs| of XM2 is |v(a)|: 1.5 V until 0.9 ns, then 0.5 V
+    values = simulate(tmp_path, (CASES / "stress_cell.spice").read_text(),
+                      ["va a 0 pwl(0 1.5 0.9n 1.5 0.95n 0.5)", "vb b 0 0.4", "vc c 0 0.4"], start=start)
+    assert values["stress_xdut_xm2"] == pytest.approx(peak, abs=1e-6)
+    assert values["vmax_v"] == pytest.approx(peak, abs=1e-6)
 
 
 @pytest.mark.parametrize("first", ["XM1", "XM2"])

@@ -4,7 +4,7 @@ The core is lo_pair and lo_trim_bank on the lumped transformer lo_xfmr, wired in
 
 ## Tank
 
-The tank is set by the fixed primary MIM in lo_pair (9.1 um square, about 126 fF across the drains), the fixed secondary MIM in lo_trim_bank (7.8 um square) and the bank with its extracted wiring. The extracted cells carry their own wiring, so lo_core holds no wiring estimates. X = LsCs/LpCp is about 3.4 at mid-code, and the coupled-tank equation (lo6g.budget) puts the second peak near three times the first.
+The tank is set by the fixed primary MIM in lo_pair (9.1 um square, about 126 fF across the drains), the fixed secondary MIM in lo_trim_bank (7.30 um square) and the bank with its extracted wiring. The extracted cells carry their own wiring, so lo_core holds no wiring estimates. X = LsCs/LpCp is about 3.4 at mid-code, and the coupled-tank equation (lo6g.budget) puts the second peak near three times the first.
 
 ## Pair and tail
 
@@ -24,8 +24,8 @@ The tail is 100 uA times (22 + code/4), 2.2 mA at code 0 and 3.775 mA at code 63
 
 ## Trim bank
 
-Each of the 63 units is a pair of 3.10 um cap_cmim with a 15 um NMOS switch in four fingers between their bottom plates and its own pair of rhigh bias resistors (0.5 um by 40 um) to the bit's bias node. An inverter between vcm and vss drives the bias node of each bit, so the bottom plates sit at vss while the bit is on and at vcm (about 0.7 V) while it is off. The off plates then swing about vcm, which keeps the switch junctions off in every steady state and the switch within 1.5 V. Bit k has 2^k units, and the frequency falls as the code rises.
+Each of the 63 units is a pair of 3.10 um cap_cmim with a 16 um NMOS switch in four fingers between their bottom plates and its own pair of rhigh bias resistors (0.5 um by 40 um) to the bit's bias node. An inverter between vcm and vss drives the bias node of each bit, so the bottom plates sit at vss while the bit is on and at vcm (about 0.7 V) while it is off. The off plates then swing about vcm, which keeps the switch junctions off in every steady state and the switch within 1.5 V. Bit k has 2^k units, and the frequency falls as the code rises.
 
-The unit and fixed MIMs are sized on the extracted bank. The drawn tile adds about 1.9 fF to a unit's off capacitance and 1.5 fF to its on capacitance (doc/layout.md), so the schematic sizes of 3.05 um and 11.42 um, which had put code 0 at 6.527 GHz on the schematic, became 3.10 um and 7.8 um.
+The unit and fixed MIMs and the switch are sized on the extracted bank. The drawn tile adds about 2.0 fF to a unit's off capacitance and 1.5 fF to its on capacitance (doc/layout.md), so the schematic sizes of 3.05 um and 11.42 um, which had put code 0 at 6.527 GHz on the schematic, became 3.10 um and 7.30 um. The Metal5 shields between the tiles, which keep the steps equal, cost the switched Q some of its margin, and the switch grew from 15 um to 16 um to restore it (doc/failures/bank_plate_coupling.md).
 
 The lo6g.stress module writes the device_stress measures from the netlists: one behavioural source for each sg13_lv device of the macro, whose node carries its largest gate-source, gate-drain or drain-source voltage, and two more for the gate-bulk voltage and the drain or source junction voltage. The drawn bank labels every unit's plates with the schematic's names, so the measures and the benches reach them in the extracted netlist.

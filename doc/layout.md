@@ -5,8 +5,8 @@ The drawn core is lo_pair and lo_trim_bank, drawn in Magic by layout/core.tcl to
 | Cell | Size | Area | View |
 |---|---|---|---|
 | lo_pair | 46.7 um x 134.8 um | 6,287 um² | doc/layout/lo_pair.png |
-| lo_trim_bank | 274.8 um x 350.3 um | 96,281 um² | doc/layout/lo_trim_bank.png |
-| lo_bank_unit | 14.2 um x 49.5 um | 700 um² | doc/layout/lo_bank_unit.png |
+| lo_trim_bank | 274.8 um x 350.6 um | 96,350 um² | doc/layout/lo_trim_bank.png |
+| lo_bank_unit | 14.3 um x 49.6 um | 707 um² | doc/layout/lo_bank_unit.png |
 
 The views are written by `make layout-images` (layout/snapshots.py, KLayout with the kit's layer colours).
 
@@ -18,7 +18,7 @@ The base leg and the six switched legs stand in one column under the pair, centr
 
 ## lo_trim_bank
 
-The bank is an array of identical tiles, each a unit of the schematic: two 3.10 um cap_cmim, the 15 um switch in four fingers between their bottom plates, and the two rhigh resistors (0.5 um by 40 um) from the plates down to the bit's bias line. The 64 inner tiles form 4 rows of 16 in a ring of 44 dummy tiles, whose plates, gate and resistors are all on vss. Bit k has 2^k tiles, placed point-symmetric about the centre so that no bit sits at one edge, and the one spare inner tile is a dummy.
+The bank is an array of identical tiles, each a unit of the schematic: two 3.10 um cap_cmim, the 16 um switch in four fingers between their bottom plates, and the two rhigh resistors (0.5 um by 40 um) from the plates down to the bit's bias line. The 64 inner tiles form 4 rows of 16 in a ring of 44 dummy tiles, whose plates, gate and resistors are all on vss. Bit k has 2^k tiles, placed point-symmetric about the centre so that no bit sits at one edge, and the one spare inner tile is a dummy.
 
 | Row (top first) | Bits by column |
 |---|---|
@@ -27,19 +27,19 @@ The bank is an array of identical tiles, each a unit of the schematic: two 3.10 
 | 1 | 4 5 3 5 4 5 1 5 0 5 4 5 3 5 4 5 |
 | 0 | 5 4 5 3 5 4 5 2 5 2 5 4 5 3 5 4 |
 
-Odd columns are mirrored. The top plates rise to a TopMetal2 bus over and under each row of MIMs, collected on the left for gp and on the right for gn. The bus over a row runs beside the next row's channel and takes the tile's side with three switch strips, so gp and gn take turns over the rows, and every bit but bit 0 has as many units facing each way. The extracted bank has 117.6 fF from gp and 117.0 fF from gn to every net but the other (signoff extract, lo_trim_bank). Under each row a channel carries the bias and gate lines of all bits on Metal3 and vss, and the inverters of the six bits stand at the left. The fixed MIM is centred above the array. Every unit's two plates carry labels with the schematic's names (plate_p5_3 and so on) on their Metal5 stacks, so that benches and stress measures reach them in the extracted netlist.
+Odd columns are mirrored. The top plates rise to a TopMetal2 bus over and under each row of MIMs, collected on the left for gp and on the right for gn. The bus over a row runs beside the next row's channel and takes the tile's side with three switch strips, so gp and gn take turns over the rows, and every bit but bit 0 has as many units facing each way. The extracted bank has 118.9 fF from gp and 118.2 fF from gn to every net but the other (signoff extract, lo_trim_bank). Under each row a channel carries the bias and gate lines of all bits on Metal3 and vss, and the inverters of the six bits stand at the left. The fixed MIM is centred above the array. Every unit's two plates carry labels with the schematic's names (plate_p5_3 and so on) on their Metal5 stacks, so that benches and stress measures reach them in the extracted netlist.
 
-Within a tile, the switch's diffusion strips of plate_p are contacted in their upper half and those of plate_n in their lower half, so their Metal1 faces only over the 0.72 um of the generator's middle contacts. No Metal1 to Metal4 lies under or within 0.6 um of any MIM in either cell (a KLayout count of the GDS). Substrate tie lines run between all tiles.
+Within a tile, the switch's diffusion strips of plate_p are contacted in their upper half and those of plate_n in their lower half, so their Metal1 faces only over the 0.72 um of the generator's middle contacts. No Metal1 to Metal4 lies under or within 0.6 um of any MIM in either cell (a KLayout count of the GDS). Substrate tie lines run between all tiles, and each carries a Metal5 shield, 0.4 um wide and 0.4 um from the bottom plates on both sides, tied to it through a stack. Without the shields the plates of neighbouring tiles coupled by 0.2 fF, and a bit's step depended on the state of the bits beside it (doc/failures/bank_plate_coupling.md).
 
 ## Sign-off
 
-signoff/lo6g_core.toml (kind analog) runs DRC, LVS and extraction of both cells and the rows below on each block alone at the five corners of lo6g.limits.toml. `make core-signoff` builds the netlists and the GDS and runs it. Its last run gave SIGNOFF PASS in 42 s of wall time and 72 s of CPU with `-j 2`, faults included.
+signoff/lo6g_core.toml (kind analog) runs DRC, LVS and extraction of both cells and the rows below on each block alone at the five corners of lo6g.limits.toml. `make core-signoff` builds the netlists and the GDS and runs it. Its last run gave SIGNOFF PASS, faults included.
 
 | Check | lo_pair | lo_trim_bank |
 |---|---|---|
 | DRC, kit KLayout deck (antennas and density not run) | 0 errors | 0 errors |
 | LVS, Magic and netgen | match | match |
-| Extracted wiring capacitance, all nets | 199.3 fF | 5,652 fF |
+| Extracted wiring capacitance, all nets | 199.3 fF | 5,719 fF |
 
 The extracted pair has 11.4 fF on dp and 11.8 fF on dn, and 6.60 fF on gp and 6.66 fF on gn (signoff extract, lo_pair).
 
@@ -53,11 +53,11 @@ benches/core_unit_ac.spice drives one tile between gp and gn at 6 GHz with its s
 
 | Corner | Off, extracted | Off, schematic | On, extracted | On, schematic | Step, extracted | Step, schematic |
 |---|---|---|---|---|---|---|
-| typical | 5.12 fF | 3.21 fF | 8.93 fF | 7.45 fF | 3.80 fF | 4.24 fF |
-| slow_cold | 5.31 fF | 3.35 fF | 9.64 fF | 8.17 fF | 4.34 fF | 4.82 fF |
-| fast_hot | 4.92 fF | 3.06 fF | 8.21 fF | 6.73 fF | 3.29 fF | 3.68 fF |
+| typical | 5.28 fF | 3.31 fF | 8.94 fF | 7.45 fF | 3.66 fF | 4.15 fF |
+| slow_cold | 5.48 fF | 3.46 fF | 9.65 fF | 8.17 fF | 4.18 fF | 4.71 fF |
+| fast_hot | 5.06 fF | 3.15 fF | 8.22 fF | 6.73 fF | 3.15 fF | 3.59 fF |
 
-At typical the tile adds 1.9 fF off and 1.5 fF on. About 1.3 fF of both is the tile's share of the two buses (0.70 fF from gp to gn and about 1.1 fF from each bus to the substrate). The rest of the off excess is the coupling of the two plates to each other (0.73 fF), to the substrate and to the gate line, which all sit across the off switch.
+At typical the tile adds 2.0 fF off and 1.5 fF on. About 1.3 fF of both is the tile's share of the two buses (0.70 fF from gp to gn and about 1.1 fF from each bus to the substrate). The rest of the off excess is the coupling of the two plates to each other (0.73 fF), to the substrate and to the gate line, which all sit across the off switch.
 
 ### Bank and tail
 
@@ -65,13 +65,13 @@ benches/core_bank.spice measures the bank's differential capacitance at 6 GHz wi
 
 | Corner | Code 0, extracted | Code 0, schematic | Code 63, extracted | Code 63, schematic |
 |---|---|---|---|---|
-| typical | 407.2 fF | 294.8 fF | 667.0 fF | 562.1 fF |
-| slow_cold | 425.9 fF | 312.1 fF | 721.3 fF | 616.4 fF |
-| slow_hot | 427.4 fF | 313.6 fF | 721.4 fF | 616.6 fF |
-| fast_cold | 386.5 fF | 275.5 fF | 612.4 fF | 507.5 fF |
-| fast_hot | 387.6 fF | 276.6 fF | 612.6 fF | 507.7 fF |
+| typical | 406.6 fF | 289.5 fF | 656.2 fF | 550.7 fF |
+| slow_cold | 425.1 fF | 306.2 fF | 709.3 fF | 603.9 fF |
+| slow_hot | 426.5 fF | 307.8 fF | 709.5 fF | 604.0 fF |
+| fast_cold | 386.1 fF | 270.8 fF | 602.7 fF | 497.2 fF |
+| fast_hot | 387.2 fF | 272.0 fF | 602.9 fF | 497.4 fF |
 
-The extracted bank is about 112 fF above its schematic at code 0 and 105 fF at code 63, 63 units times the tile's excess plus about 12 fF of wiring outside the units. The bank was therefore sized on the extracted netlist, with 3.10 um unit MIMs and a 7.8 um fixed MIM, so that the extracted bank gives the capacitance that the schematic bank sized on the schematic had given (about 403 fF at code 0 and 658 fF at code 63 at typical, wiring estimates included). The rows bank_c_code0 (at most 428 fF) and bank_c_code63 (at least 588 fF) hold it there.
+The extracted bank is about 117 fF above its schematic at code 0 and 106 fF at code 63, 63 units times the tile's excess plus wiring outside the units. The bank was therefore sized on the extracted netlist, with 3.10 um unit MIMs, a 16 um switch and a 7.30 um fixed MIM, so that the extracted bank gives the capacitance that the schematic bank sized on the schematic had given (about 403 fF at code 0 and 658 fF at code 63 at typical, wiring estimates included). The rows bank_c_code0 (at most 428 fF) and bank_c_code63 (at least 588 fF) hold it there.
 
 | Corner | Tail, code 0 | Tail, code 63 |
 |---|---|---|
@@ -89,12 +89,13 @@ The tail currents are the same on the extracted and the schematic pair, since th
 
 | Margin | lo_pair | lo_trim_bank |
 |---|---|---|
-| LU.b, 20 um less the farthest N+ from a tie | 10.39 um | 13.38 um |
-| Wide Metal1 space less the rule | 0.50 um | 5.28 um |
-| Wide Metal2 space less the rule | 3.37 um | 2.80 um |
+| LU.b, 20 um less the farthest N+ from a tie | 10.39 um | 13.35 um |
+| Wide Metal1 space less the rule | 0.38 um | 3.38 um |
+| Wide Metal2 space less the rule | 3.37 um | 0.06 um |
 | Wide Metal3 space less the rule | no wide line near another | 3.06 um |
+| Wide Metal5 space less the rule | 5.93 um | 0.16 um |
 
-No TopMetal2 line is wider than 5 um, so TM2.bR has nothing to measure.
+No TopMetal2 line is wider than 5 um, so TM2.bR has nothing to measure. An earlier version of the script checked the space from each wide line with KLayout's shielding on, and since every wide line is also part of the layer it measures against, a wide neighbour hid behind its own copy. It then missed every pair of wide lines, such as a bottom plate beside a shield, and printed larger margins than these (tests/test_rule_margins.py, test_two_wide_lines_side_by_side).
 
 ## Planted fault
 
