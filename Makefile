@@ -25,20 +25,21 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 clean:
 	rm -rf $(BUILD)
 
-# stress measures over every sg13_lv device of the macro, from the netlists
+# stress measures over every sg13_lv device of the macro, from the netlists, with the save
+# lines that they need
 STRESS_NODES := vdd,0,iref,en,c0,c1,c2,c3,c4,c5,lop,lon,div_out
 $(BUILD)/stress/lo6g.spice: $(NETLISTS) $(wildcard spice/*.spice) python/lo6g/stress.py
 	PYTHONPATH=python python3 -m lo6g.stress $(NETLISTS) $(wildcard spice/*.spice) \
-		--top lo6g --instance xdut --nodes $(STRESS_NODES) --output $@
+		--top lo6g --instance xdut --nodes $(STRESS_NODES) --output $@ --save $(@:.spice=_save.spice)
 
 # the same from 8 ns on, for runs that start from a kick
 $(BUILD)/stress/lo6g_settled.spice: $(NETLISTS) $(wildcard spice/*.spice) python/lo6g/stress.py
 	PYTHONPATH=python python3 -m lo6g.stress $(NETLISTS) $(wildcard spice/*.spice) \
-		--top lo6g --instance xdut --nodes $(STRESS_NODES) --start 8n --output $@
+		--top lo6g --instance xdut --nodes $(STRESS_NODES) --start 8n --output $@ --save $(@:.spice=_save.spice)
 
 $(BUILD)/stress/lo_trim_bank.spice: $(BUILD)/xschem/lo_trim_bank.spice python/lo6g/stress.py
 	PYTHONPATH=python python3 -m lo6g.stress $< --top lo_trim_bank --instance xbank \
-		--nodes gp,gn,c0,c1,c2,c3,c4,c5,vcm,vdd,0 --output $@
+		--nodes gp,gn,c0,c1,c2,c3,c4,c5,vcm,vdd,0 --output $@ --save $(@:.spice=_save.spice)
 
 stress: $(BUILD)/stress/lo6g.spice $(BUILD)/stress/lo6g_settled.spice $(BUILD)/stress/lo_trim_bank.spice
 

@@ -1,6 +1,5 @@
 * lo_trim_bank under the largest secondary swing that the stress limit allows
 .param code=0 swing=0.85 fin=6e9
-.include ../build/stress/lo_trim_bank.spice
 
 .func bit(n) {floor(code/2**n) - 2*floor(code/2**(n+1))}
 
@@ -35,10 +34,18 @@ xbank gp gn c0 c1 c2 c3 c4 c5 vcm vdd 0 lo_trim_bank
 .option method=trap
 .tran 1p 6n 0 1p
 
+.control
+.include ../build/stress/lo_trim_bank_save.spice
+run
+.include ../build/stress/lo_trim_bank.spice
 * lowest bottom plate, off bits forward-bias their switches below about -0.3 V
-.meas tran plate_low_p0 min v(xbank.plate_p0_0) from=3n to=6n
-.meas tran plate_low_p5 min v(xbank.plate_p5_0) from=3n to=6n
-.meas tran plate_low_n0 min v(xbank.plate_n0_0) from=3n to=6n
-.meas tran plate_low_n5 min v(xbank.plate_n5_0) from=3n to=6n
-.meas tran plate_min_v param='min(min(plate_low_p0,plate_low_n0),min(plate_low_p5,plate_low_n5))'
+meas tran plate_low_p0 min v(xbank.plate_p0_0) from=3n to=6n
+meas tran plate_low_p5 min v(xbank.plate_p5_0) from=3n to=6n
+meas tran plate_low_n0 min v(xbank.plate_n0_0) from=3n to=6n
+meas tran plate_low_n5 min v(xbank.plate_n5_0) from=3n to=6n
+let plate_low_p = 0.5*(plate_low_p0+plate_low_p5-abs(plate_low_p0-plate_low_p5))
+let plate_low_n = 0.5*(plate_low_n0+plate_low_n5-abs(plate_low_n0-plate_low_n5))
+let plate_min_v = 0.5*(plate_low_p+plate_low_n-abs(plate_low_p-plate_low_n))
+print plate_min_v
+.endc
 .end

@@ -1,9 +1,9 @@
 * lo6g drift after a 27 C trim
 .param code=32
-.include tank_drive.spice
+.include steps_tran.spice
 
 .option method=trap
-.tran 0.8p 16n 0 0.8p
+.tran 0.8p 10.5n 0 0.8p
 
 * The trim code is found at 27 C on the transistors: frequency to the power -2.44 is nearly
 * linear in the code (Cs grows by one unit a code and f1 follows Cs^-0.41), so codes 0 and 63
@@ -20,8 +20,8 @@ foreach pass 1 2 3 4
   option temp=27
   run
   let difference = v(dp) - v(dn)
-  meas tran cycle_start when difference=0 rise=1 from=12n
-  meas tran cycle_stop when difference=0 rise=21 from=12n
+  meas tran cycle_start when difference=0 rise=1 from=6.5n
+  meas tran cycle_stop when difference=0 rise=21 from=6.5n
   let frequency = 20 / (cycle_stop - cycle_start)
   set f$pass = "$&frequency"
   set code$pass = "$next"
@@ -58,8 +58,8 @@ foreach temperature -40 85
   option temp=$temperature
   run
   let difference = v(dp) - v(dn)
-  meas tran cycle_start when difference=0 rise=1 from=12n
-  meas tran cycle_stop when difference=0 rise=21 from=12n
+  meas tran cycle_start when difference=0 rise=1 from=6.5n
+  meas tran cycle_stop when difference=0 rise=21 from=6.5n
   let shift = abs(20 / (cycle_stop - cycle_start) - $f_trim)
   if shift > $worst
     set worst = "$&shift"

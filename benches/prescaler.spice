@@ -3,7 +3,9 @@ lo6g prescaler bench
 .param fin=6.0e9
 .param settle=4n
 .param periods=200
-.param tstep=4p
+* 24 points a cycle of the input. At fast_hot and 5.2 GHz and at slow_hot and 6.9 GHz it read the
+* same count, division, tail, duty and current as a 4 ps step.
+.param tstep={1/(24*fin)}
 .param stop={settle + (periods + 3) * 16 / fin}
 .csparam vdd={vdd}
 .csparam fin={fin}

@@ -3,13 +3,13 @@
 .include lo6g_drive.spice
 
 .option method=trap
-.tran 1p 60n 0 1p
+.tran 2p 40n 0 2p
 
 .control
 save v(xdut.dp) v(xdut.dn)
 run
 let difference = v(xdut.dp) - v(xdut.dn)
-meas tran amp_final max difference from=50n to=60n
+meas tran amp_final max difference from=32n to=40n
 let level = 0.9 * amp_final
 meas tran t_cross when difference=$&level rise=1
 let t90_ns = (t_cross - 1.05e-9) * 1e9

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from lo6g import stress
-from lo6g.spice import run
+from lo6g.spice import SpiceError, run
 
 CASES = Path(__file__).parent / "cases"
 NODES = "a,b,c,0"
@@ -14,17 +14,20 @@ def measures(tmp_path, netlist_text, top="cell", nodes=NODES, start=None):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(netlist_text)
     output = tmp_path / "stress.spice"
+    save = tmp_path / "stress_save.spice"
     window = ["--start", start] if start else []
     code = stress.main([str(netlist), "--top", top, "--instance", "xdut", "--nodes", nodes, "--output", str(output),
-                        *window])
+                        "--save", str(save), *window])
     return code, output
 
 
 def simulate(tmp_path, netlist_text, sources, start=None):
     code, output = measures(tmp_path, netlist_text, start=start)
     assert code == 0
-    deck = "\n".join(["* stress test", f".include {tmp_path / 'cell.spice'}", f".include {output}",
-                      *sources, "xdut a b c 0 cell", ".tran 10p 2n", ".end", ""])
+    peaks = sorted(set(re.findall(r"(?m)^let (stress_x\w+) =", output.read_text())))
+    deck = "\n".join(["* stress test", f".include {tmp_path / 'cell.spice'}", *sources, "xdut a b c 0 cell",
+                      ".tran 10p 2n", ".control", f".include {tmp_path / 'stress_save.spice'}", "run",
+                      f".include {output}", f"print {' '.join(peaks)}", ".endc", ".end", ""])
     log = run(deck, tmp_path / "run", name="stress")
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", log) if name.startswith(("stress", "vmax"))}
 
@@ -104,10 +107,20 @@ def test_missing_top_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     output = tmp_path / "stress.spice"
     code = stress.main([str(tmp_path / "absent.spice"), "--top", "cell", "--instance", "xdut", "--nodes", NODES,
-                        "--output", str(output)])
+                        "--output", str(output), "--save", str(tmp_path / "stress_save.spice")])
     assert code != 0 and not output.exists()
 
 
 def test_device_with_three_nodes_fails(tmp_path):
     code, output = measures(tmp_path, ".subckt cell a b c vss\nXM1 a b c sg13_lv_nmos w=1u l=0.13u\n.ends\n")
     assert code != 0 and not output.exists()
+
+
+def test_node_missing_from_the_run_fails(tmp_path):
+    # the measures name xdut.middle, which a flat stand-in for the cell does not have
+    code, output = measures(tmp_path, (CASES / "stress_cell.spice").read_text())
+    assert code == 0
+    deck = "\n".join(["* stress test", "va a 0 1", "vb b 0 0", "vc c 0 0", "r1 a b 1k", ".tran 10p 1n",
+                      ".control", "run", f".include {output}", ".endc", ".end", ""])
+    with pytest.raises(SpiceError):
+        run(deck, tmp_path / "run", name="stress")

@@ -1,4 +1,4 @@
-"""Measures of the largest terminal voltage of every sg13_lv device under one instance."""
+"""Control-language measures of the largest terminal voltage of every sg13_lv device under one instance."""
 
 import argparse
 import re
@@ -57,55 +57,67 @@ def devices(subcircuits, top, prefix, nets):
             yield from devices(subcircuits, model, f"{prefix}.{instance}", [net(node) for node in nodes])
 
 
-def chain(names, result, prefix):
-    """Measures that fold the named peaks into their maximum, two at a time."""
-    if len(names) == 1:
-        return [f".meas tran {result} param='{names[0]}'"]
-    lines, running = [], names[0]
-    for index, name in enumerate(names[1:], 1):
-        step = result if index == len(names) - 1 else f"{prefix}_running{index}"
-        lines.append(f".meas tran {step} param='max({running},{name})'")
-        running = step
-    return lines
+def seconds(text):
+    """A time such as 8n or 8e-9, in seconds."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([fpnum]?)s?", text.strip().lower())
+    if not match:
+        raise NetlistError(f"{text} is not a time")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
 def measures(found, start=None):
-    """Behavioural sources for each device's largest voltages, a measure of each peak, and their maxima.
+    """Control-language lines that fold each device's largest voltages into three figures.
 
     vmax_v is the largest |Vgs|, |Vgd| or |Vds|. vmax_gate_bulk_v (against the oxide rating) and
     vmax_junction_v (drain and source to bulk, against the junction rating) are figures of their own.
-    ngspice allows fewer than 100 par() expressions in measures, so each device gets its own nodes instead.
+    They run after the transient on the saved node voltages, so the circuit carries no probe sources.
+    The larger of two peaks is (p + q + |p - q|) / 2, since the control language has no max of two.
     With start, the peaks are read from that time on, for runs that begin with a kick."""
-    window = f" from={start}" if start else ""
-    lines, seen = [], set()
-    names = {"stress": [], "gate_bulk": [], "junction": []}
+    window = "*stress_window" if start else ""
+    lines = ["let vmax_v = 0", "let vmax_gate_bulk_v = 0", "let vmax_junction_v = 0"]
+    if start:
+        lines.append(f"let stress_window = time ge {seconds(start):.6g}")
+    seen, nodes = set(), set()
+    figures = {"stress": "vmax_v", "gate_bulk": "vmax_gate_bulk_v", "junction": "vmax_junction_v"}
     for name, drain, gate, source, bulk in found:
         key = (frozenset((drain, source)), gate, bulk)
         if key in seen:
             continue
         seen.add(key)
         label = re.sub(r"\W", "_", name)
-        volts = {node: "0" if node in ("0", "gnd") else f"v({node})" for node in (drain, gate, source, bulk)}
+        volts = {}
+        for node in (drain, gate, source, bulk):
+            volts[node] = "0" if node in ("0", "gnd") else f"v({node})"
+            if node not in ("0", "gnd"):
+                nodes.add(node)
 
-        def difference(a, b):
-            return f"abs({volts[a]}-{volts[b]})"
+        def peak(a, b):
+            if volts[a] == volts[b]:
+                return "0"
+            return f"vecmax(abs({volts[a]}-{volts[b]}){window})"
 
-        expressions = {
-            "stress": f"max(max({difference(gate, source)},{difference(gate, drain)}),{difference(drain, source)})",
-            "gate_bulk": difference(gate, bulk),
-            "junction": f"max({difference(drain, bulk)},{difference(source, bulk)})",
-        }
-        for kind, expression in expressions.items():
+        pairs = {"stress": [(gate, source), (gate, drain), (drain, source)],
+                 "gate_bulk": [(gate, bulk)],
+                 "junction": [(drain, bulk), (source, bulk)]}
+        for kind, terminals in pairs.items():
             probe = f"{kind}_{label}"
-            lines.append(f"b{probe} {probe} 0 v={expression}")
-            lines.append(f".meas tran {probe} max v({probe}){window}")
-            names[kind].append(probe)
-    if not names["stress"]:
+            lines.append(f"let {probe} = {peak(*terminals[0])}")
+            for a, b in terminals[1:]:
+                lines.append(f"let stress_peak = {peak(a, b)}")
+                lines.append(f"let {probe} = 0.5*({probe}+stress_peak+abs({probe}-stress_peak))")
+            lines += [f"if {probe} > {figures[kind]}", f"  let {figures[kind]} = {probe}",
+                      f"  set {figures[kind]}_device = {name}", "end"]
+    if not seen:
         raise NetlistError("no sg13_lv device was found")
-    lines += chain(names["stress"], "vmax_v", "stress")
-    lines += chain(names["gate_bulk"], "vmax_gate_bulk_v", "gate_bulk")
-    lines += chain(names["junction"], "vmax_junction_v", "junction")
-    return lines
+    lines.append("print vmax_v vmax_gate_bulk_v vmax_junction_v")
+    lines += [f"echo worst {figure} at ${figure}_device" for figure in figures.values()]
+    saves = [f"save {' '.join(f'v({node})' for node in group)}" for group in _groups(sorted(nodes), 16)]
+    return lines, saves
+
+
+def _groups(items, size):
+    return [items[index:index + size] for index in range(0, len(items), size)]
 
 
 def main(argv=None):
@@ -114,19 +126,21 @@ def main(argv=None):
     parser.add_argument("--top", required=True)
     parser.add_argument("--instance", required=True, help="the top's instance name in the bench, such as xdut")
     parser.add_argument("--nodes", required=True, help="the bench's nodes on the top's ports, in order, with commas")
-    parser.add_argument("--output", required=True, type=Path)
+    parser.add_argument("--output", required=True, type=Path, help="the measures, to include after the run")
+    parser.add_argument("--save", required=True, type=Path, help="the save lines, to include before the run")
     parser.add_argument("--start", help="read the peaks from this time on, such as 8n")
     args = parser.parse_args(argv)
     try:
         subcircuits = read_subcircuits(args.netlists)
         found = list(devices(subcircuits, args.top.lower(), args.instance.lower(), [node.lower() for node in args.nodes.split(",")]))
-        lines = measures(found, args.start)
+        lines, saves = measures(found, args.start)
     except (NetlistError, OSError) as error:
         print(f"lo6g.stress: {error}", file=sys.stderr)
         return 1
-    args.output.parent.mkdir(parents=True, exist_ok=True)
     header = f"* Written by python -m lo6g.stress for {args.top} from {len(found)} sg13_lv devices.\n"
-    args.output.write_text(header + "\n".join(lines) + "\n")
+    for path, text in ((args.output, lines), (args.save, saves)):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(header + "\n".join(text) + "\n")
     return 0
 
 

@@ -28,4 +28,4 @@ Each of the 63 units is a pair of 3.10 um cap_cmim with a 16 um NMOS switch in f
 
 The unit and fixed MIMs and the switch are sized on the extracted bank. The drawn tile adds about 2.0 fF to a unit's off capacitance and 1.5 fF to its on capacitance (doc/layout.md), so the schematic sizes of 3.05 um and 11.42 um, which had put code 0 at 6.527 GHz on the schematic, became 3.10 um and 7.30 um. The Metal5 shields between the tiles, which keep the steps equal, cost the switched Q some of its margin, and the switch grew from 15 um to 16 um to restore it (doc/failures/bank_plate_coupling.md).
 
-The lo6g.stress module writes the device_stress measures from the netlists: one behavioural source for each sg13_lv device of the macro, whose node carries its largest gate-source, gate-drain or drain-source voltage, and two more for the gate-bulk voltage and the drain or source junction voltage. The drawn bank labels every unit's plates with the schematic's names, so the measures and the benches reach them in the extracted netlist.
+The lo6g.stress module writes the device_stress measures from the netlists as ngspice control lines, which run on the saved node voltages after the transient: for each sg13_lv device of the macro its largest gate-source, gate-drain or drain-source voltage, its gate-bulk voltage and its drain or source junction voltage, and the worst device of each kind. The circuit carries no probe sources, which had cost about a third of each macro run, and a node that a run lacks stops the run with an error. The drawn bank labels every unit's plates with the schematic's names, so the measures and the benches reach them in the extracted netlist.
