@@ -51,6 +51,7 @@ meas tran isupply avg i(Vsense) from=70n to=80n
 * tails while disabled
 meas tran ioff avg i(Vtail) from=3n to=4n
 meas tran ioff_cml avg i(Vlow) from=3n to=4n
+meas tran vcm_off avg v(vcm) from=3n to=4n
 
 * settling, from en at half supply to the last entry into the 1 % band
 let half = vdd / 2
@@ -67,6 +68,7 @@ let itail_off_ua = -(ioff + ioff_cml) * 1e6
 echo "vbt_v = $&vbt_final"
 echo "vbn_v = $&vbn_final"
 echo "vcm_v = $&vcm_final"
+echo "vcm_off_v = $&vcm_off"
 echo "itail_unit_ua = $&itail_unit_ua"
 echo "icml_unit_ua = $&icml_unit_ua"
 echo "icml_matched_ua = $&icml_matched_ua"

@@ -110,17 +110,29 @@ T {mirror off} 340 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 -400 0 0 {name=R5 w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -430 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1500 -370 0 0 {name=l58 lab=vcm}
-T {about 25 kohm, 20 uA} 1520 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 0 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 25 kohm, 20 uA at typical} 1520 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 0 0 0 {name=M12 l=3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l59 lab=vcm}
 C {lab_pin.sym} 1460 0 0 0 {name=l60 lab=vcm}
-C {lab_pin.sym} 1500 30 0 0 {name=l61 lab=vss}
+C {lab_pin.sym} 1500 30 0 0 {name=l61 lab=vcm_source}
 C {lab_pin.sym} 1500 0 0 0 {name=l62 lab=vss}
-T {vcm follows the threshold of the
-short CML input devices, so the
-tails keep their headroom at slow
-and cold. It stays on while disabled
-to hold the bank's bottom plates.} 1520 40 0 0 0.2 0.2 {}
+T {long diode near its zero-temperature
+current density, about 35 uA} 1520 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 200 0 0 {name=R6 w=0.5e-6 l=3.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 170 0 0 {name=l65 lab=vcm_source}
+C {lab_pin.sym} 1500 230 0 0 {name=l66 lab=vss}
+T {about 2 kohm. The resistor current from vdd
+rises at low sheet resistance and the drop here
+with it, which offsets the fast devices' lower
+threshold at the corners where both come together.} 1520 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=M13 l=1u w=6.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -430 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 1180 -400 0 0 {name=l68 lab=vbp}
+C {lab_pin.sym} 1220 -370 0 0 {name=l69 lab=vcm}
+C {lab_pin.sym} 1220 -400 0 0 {name=l70 lab=vdd}
+T {15 uA from the reference, so vcm follows
+the supply less. Off while disabled, when
+the resistor alone holds the plates near 0.6 V.} 1240 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l63 lab=vcm}
 C {lab_pin.sym} 1800 30 0 0 {name=l64 lab=vss}
