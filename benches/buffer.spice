@@ -3,6 +3,11 @@
 .param fin=6.0e9
 .param amplitude=0.33
 .csparam fin={fin}
+* passives as the corner or a row's parameters set them
+.csparam rppd_sheet={rsh_rppd}
+.csparam rhigh_sheet={rsh_rhigh}
+.csparam mim_density={cap_carea*1e15}
+.csparam mim_fringe={cap_cpara}
 .include mixer_lo.spice
 
 Vsupply vdd 0 {vdd}
@@ -84,6 +89,10 @@ echo "mixer_swing_v = $&swing"
 echo "vmax_v = $&vmax_v"
 echo "idd_ma = $&idd_ma"
 echo "tail_v = $&tail"
+echo "rppd_sheet_ohm = $&rppd_sheet"
+echo "rhigh_sheet_ohm = $&rhigh_sheet"
+echo "mim_ff_um2 = $&mim_density"
+echo "mim_fringe_factor = $&mim_fringe"
 
 * input capacitance a side at fin, small signal at the operating point
 ac lin 1 $&fin $&fin

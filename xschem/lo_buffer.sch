@@ -62,30 +62,31 @@ C {lab_pin.sym} 630 400 0 0 {name=l47 lab=vbn}
 C {lab_pin.sym} 670 430 0 0 {name=l48 lab=vss}
 C {lab_pin.sym} 670 400 0 0 {name=l49 lab=vss}
 T {one unit on vbn, 100 uA} 690 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 650 100 0 0 {name=M5 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 100 0 0 {name=M5 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 670 70 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 630 100 0 0 {name=l51 lab=mirror}
 C {lab_pin.sym} 670 130 0 0 {name=l52 lab=mirror}
 C {lab_pin.sym} 670 100 0 0 {name=l53 lab=vdd}
 T {wide, so the unit's drain stays
 above 0.4 V at slow corners} 690 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 950 100 0 0 {name=M6 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 100 0 0 {name=M6 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 970 70 0 0 {name=l54 lab=vdd}
 C {lab_pin.sym} 930 100 0 0 {name=l55 lab=mirror}
 C {lab_pin.sym} 970 130 0 0 {name=l56 lab=tail_bias}
 C {lab_pin.sym} 970 100 0 0 {name=l57 lab=vdd}
-T {equal to the diode, 100 uA} 990 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 400 0 0 {name=M7 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {twice the diode, 200 uA, so the tail
+gates charge within 5 ns of vbn} 990 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 400 0 0 {name=M7 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 970 370 0 0 {name=l58 lab=tail_bias}
 C {lab_pin.sym} 930 400 0 0 {name=l59 lab=tail_bias}
 C {lab_pin.sym} 970 430 0 0 {name=l60 lab=vss}
 C {lab_pin.sym} 970 400 0 0 {name=l61 lab=vss}
-T {four units as the diode} 990 440 0 0 0.2 0.2 {}
+T {eight units as the diode} 990 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1250 400 0 0 {name=C4 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1250 370 0 0 {name=l62 lab=tail_bias}
 C {lab_pin.sym} 1250 430 0 0 {name=l63 lab=vss}
 T {decoupling} 1270 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -700 0 0 {name=M8 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -700 0 0 {name=M8 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -730 0 0 {name=l40 lab=vdd}
 C {lab_pin.sym} -120 -700 0 0 {name=l41 lab=mirror}
 C {lab_pin.sym} -80 -670 0 0 {name=l42 lab=gate_bias}
@@ -102,10 +103,12 @@ C {sg13g2_pr/rppd.sym} -80 -380 0 0 {name=R5 w=0.5e-6 l=4.8e-6 model=rppd body=v
 C {lab_pin.sym} -80 -410 0 0 {name=l66 lab=replica_source}
 C {lab_pin.sym} -80 -350 0 0 {name=l67 lab=vss}
 T {about 2.5 kohm, puts the tail near 0.2 V} -60 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 -700 0 0 {name=C3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 -730 0 0 {name=l68 lab=gate_bias}
-C {lab_pin.sym} 100 -670 0 0 {name=l69 lab=vss}
-T {decoupling} 120 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 100 -700 0 0 {name=R6 w=0.5e-6 l=18e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 -730 0 0 {name=l68 lab=vdd}
+C {lab_pin.sym} 100 -670 0 0 {name=l69 lab=gate_bias}
+T {about 50 kohm. It holds the gates near 0.5 V
+while disabled, so they do not start from vss
+under the secondary's swing.} 120 -710 0 0 0.2 0.2 {}
 T {Input common mode one replica gate-source voltage above the tail's headroom.
 A divider from vdd left the tail in triode at slow corners and put the gates
 highest at fast_cold, where the gate-bulk voltage is worst.} -700 -900 0 0 0.2 0.2 {}
