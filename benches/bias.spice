@@ -20,11 +20,11 @@ XRtail tail_source 0 0 rppd w=35u l=3.5u b=0 m=1
 Rtail tail tail_level 30
 Vtail tail_level 0 0.6
 
-* CML tails. The 25 buffer units sit at 0.2 V, as the buffer bench shows at slow_hot.
+* CML tails. The buffer's copy unit sits at 0.5 V, the drain of its mirror's diode.
 * The 18 units of the later prescaler stages, the 3 of div_out and the copy that
 * feeds the first stage's own mirror sit at 0.35 V (estimate).
-XMlow low_tail vbn 0 0 sg13_lv_nmos w=125u l=0.26u ng=25 m=1
-Vlow low_tail 0 0.2
+XMlow low_tail vbn 0 0 sg13_lv_nmos w=5u l=0.26u ng=1 m=1
+Vlow low_tail 0 0.5
 XMhigh high_tail vbn 0 0 sg13_lv_nmos w=110u l=0.26u ng=22 m=1
 Vhigh high_tail 0 0.35
 
@@ -60,7 +60,7 @@ let excess = abs(v(vbt) - vbt_final) - 0.01 * vbt_final
 meas tran t_band when excess=0 cross=last
 
 let itail_unit_ua = -itail / 35 * 1e6
-let icml_unit_ua = -(ilow + ihigh) / 47 * 1e6
+let icml_unit_ua = -(ilow + ihigh) / 23 * 1e6
 let icml_matched_ua = imatched * 1e6
 let t_settle_ns = (t_band - t_enable) * 1e9
 let idd_bias_ma = isupply * 1e3

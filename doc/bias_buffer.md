@@ -6,7 +6,7 @@ The bench reference current flows into a diode-connected pair-tail unit (sg13_lv
 
 vbn is made by a half unit (5 um / 0.5 um over two unit resistors in series) that copies 50 uA into a PMOS mirror of 20 um / 1 um. The mirror output is twice the diode and feeds 100 uA into a diode-connected CML tail unit (5 um / 0.26 um), which is decoupled by 1 pF of MIM. The PMOS devices are wide so that the copy keeps its drain above 0.3 V at 1.08 V and cold.
 
-vcm is the gate of a small diode-connected NMOS (0.5 um / 0.13 um) fed by 20 uA through a 25 kohm rppd from vdd, and is decoupled by 0.6 pF. The level follows the threshold rather than a resistive divider. The CML inputs biased at vcm need about 0.65 V of gate-source voltage, which rises at slow and cold corners. A divider from vdd falls there instead, by about 70 mV at slow_cold, and starves the tails of the prescaler's first stage. The vcm branch stays on while the block is disabled, so the bank's bottom plates keep their bias through enable.
+vcm is the gate of a long diode-connected NMOS (4 um / 3 um) over a 2 kohm rppd, decoupled by 0.6 pF. It is fed by about 20 uA through a 25 kohm rppd from vdd and by 15 uA from a PMOS leg of the vbn mirror (6.5 um / 1 um), which copies the reference. The window of bias_vcm, 0.63 V to 0.77 V, is 10 % either side of 0.70 V, about the spread of the supply and of the rppd sheet, so neither a divider nor the reference current through a resistor holds it. A diode at a fixed current spreads 0.17 V over the corners with a short device and 0.08 V with a long one near its zero-temperature current density. The resistor's current rises at high supply and low sheet resistance, and the drop across the source resistor with it, which offsets the lower threshold of fast devices where both come together at fast_hot_low. The vcm branch stays on while the block is disabled, when the reference leg is off and the resistor alone holds the bank's bottom plates at 0.56 V to 0.63 V.
 
 When en is low, an inverter turns on pull-downs on the reference node, vbt and vbn, and a PMOS pull-up turns the mirror off. The reference current then flows into the reference pull-down. When en rises, nothing else is needed, because the reference is fed from outside and the block has no self-biased loop.
 
@@ -16,12 +16,16 @@ When en is low, an inverter turns on pull-downs on the reference node, vbt and v
 | en | in | CMOS enable, high is on |
 | vbt | out | pair-tail gate bias |
 | vbn | out | CML tail gate bias |
-| vcm | out | common mode for bias resistors, no DC load |
+| vcm | out | bias of the bank's off bottom plates, no DC load |
 | vdd, vss | supply | |
 
 ## lo_buffer
 
-Each input takes the secondary through a 97 fF MIM and is biased through 10 kohm of rppd at 0.8 vdd, which the buffer makes itself from an rppd divider (5 kohm over 20 kohm, decoupled by 150 fF). The NMOS pair (20 um / 0.13 um, eight fingers) drives rppd loads of about 370 ohm, and its tail is 25 vbn units. The coupling capacitor and the gate pass about 0.7 of the secondary's swing. The swing on the mixer is close to the tail current times the load, so the loads set it. The input bias was first vcm, which left the tail node at 0.15 V and the tail at 1.86 mA (see the design failure note on the buffer tail). With 240 ohm loads, the mixer saw only 0.45 V at slow_hot from 0.33 V a side (see the note on the buffer swing). A bias of 0.85 vdd raised the tail node by 30 mV but not the swing, and put the input gates 1.61 V above the bulk in a lo run at fast_cold and code 0, against the 1.65 V of device_gate_bulk. The tail node sits at 0.25 V at typical and 0.17 V at slow_hot. The outputs drive the mixer model directly, and the bench adds the macro's 15 fF of output wiring on each side.
+Each input takes the secondary through a 97 fF MIM and is biased through 10 kohm of rppd. The NMOS pair (20 um / 0.13 um, eight fingers) drives rppd loads of about 370 ohm. The coupling capacitor and the gate pass about 0.7 of the secondary's swing, and the swing on the mixer is close to the tail current times the load, so the loads set it. The outputs drive the mixer model directly, and the bench adds the macro's 15 fF of output wiring on each side.
+
+The tail is 100 units of 10 um / 0.5 um, each at a quarter of the unit current, 2.5 mA in all. One vbn unit feeds a PMOS diode (20 um / 0.5 um), whose mirror puts 200 uA into eight such units as the tail's diode. At this density the tail devices saturate at 0.157 V at slow_hot and 0.108 V at slow_cold (PSP vdss, bench runs), against 0.22 V for a unit on vbn. The long devices copy the diode within a few percent although the tail node sits 0.1 V to 0.15 V below the diode's gate. The mirror runs at 200 uA so that the tail's 500 um² of gate charges within 5 ns of vbn after enable.
+
+The input common mode comes from a replica of an input device (2 um / 0.13 um) at the pair's current density, fed 100 uA from the same PMOS diode, over a 2.5 kohm rppd. The gates therefore sit one gate-source voltage of the pair above 0.25 V, and the tail node near 0.2 V, at every corner. A divider at 0.8 vdd put the gates highest where the threshold is lowest. It left the tail node at 0.17 V at slow_hot, and at fast_cold it put the gates at 1.06 V, where the replica puts them at 1.00 V, which lowers the input devices' gate-bulk peak. While the block is disabled the replica carries no current, and a 50 kohm rhigh from vdd holds the gates near 0.53 V. Without it the gates started from near vss under the secondary's swing, and the input devices saw 1.52 V from gate to drain in a lo run at typical (see the design failure note on the buffer tail in triode).
 
 | Port | Direction | Function |
 |---|---|---|
