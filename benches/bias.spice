@@ -20,11 +20,11 @@ XRtail tail_source 0 0 rppd w=35u l=3.5u b=0 m=1
 Rtail tail tail_level 30
 Vtail tail_level 0 0.6
 
-* CML tails. The 25 buffer units sit at 0.2 V, as the buffer bench shows at slow_hot.
+* CML tails. The buffer's copy unit sits at 0.5 V, the drain of its mirror's diode.
 * The 18 units of the later prescaler stages, the 3 of div_out and the copy that
 * feeds the first stage's own mirror sit at 0.35 V (estimate).
-XMlow low_tail vbn 0 0 sg13_lv_nmos w=125u l=0.26u ng=25 m=1
-Vlow low_tail 0 0.2
+XMlow low_tail vbn 0 0 sg13_lv_nmos w=5u l=0.26u ng=1 m=1
+Vlow low_tail 0 0.5
 XMhigh high_tail vbn 0 0 sg13_lv_nmos w=110u l=0.26u ng=22 m=1
 Vhigh high_tail 0 0.35
 
@@ -51,6 +51,7 @@ meas tran isupply avg i(Vsense) from=70n to=80n
 * tails while disabled
 meas tran ioff avg i(Vtail) from=3n to=4n
 meas tran ioff_cml avg i(Vlow) from=3n to=4n
+meas tran vcm_off avg v(vcm) from=3n to=4n
 
 * settling, from en at half supply to the last entry into the 1 % band
 let half = vdd / 2
@@ -59,7 +60,7 @@ let excess = abs(v(vbt) - vbt_final) - 0.01 * vbt_final
 meas tran t_band when excess=0 cross=last
 
 let itail_unit_ua = -itail / 35 * 1e6
-let icml_unit_ua = -(ilow + ihigh) / 47 * 1e6
+let icml_unit_ua = -(ilow + ihigh) / 23 * 1e6
 let icml_matched_ua = imatched * 1e6
 let t_settle_ns = (t_band - t_enable) * 1e9
 let idd_bias_ma = isupply * 1e3
@@ -67,6 +68,7 @@ let itail_off_ua = -(ioff + ioff_cml) * 1e6
 echo "vbt_v = $&vbt_final"
 echo "vbn_v = $&vbn_final"
 echo "vcm_v = $&vcm_final"
+echo "vcm_off_v = $&vcm_off"
 echo "itail_unit_ua = $&itail_unit_ua"
 echo "icml_unit_ua = $&icml_unit_ua"
 echo "icml_matched_ua = $&icml_matched_ua"
