@@ -30,6 +30,8 @@ Rsourcep secondaryp inp 100
 Rsourcen secondaryn inn 100
 
 Xdut inp inn vbn vcm div_out vdd_prescaler 0 lo_prescaler
+* the macro's route of div_out, as in lo6g.spice
+xwire_div_out div_out 0 cparasitic c=5f
 * counter input
 Xload counter div_out vdd 0 sg13g2_inv_1
 

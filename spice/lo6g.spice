@@ -14,5 +14,6 @@ xwire_buffer_n gn vss cparasitic c=10f
 xwire_lop lop vss cparasitic c=15f
 xwire_lon lon vss cparasitic c=15f
 xwire_vbt vbt vss cparasitic c=20f
+* div_out's only wire estimate, the route from the prescaler to the pin
 xwire_div_out div_out vss cparasitic c=5f
 .ends lo6g

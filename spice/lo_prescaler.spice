@@ -55,5 +55,5 @@ xwire_stage3p stage3p vss cparasitic c=3f
 xwire_stage3n stage3n vss cparasitic c=3f
 xwire_stage4p stage4p vss cparasitic c=3f
 xwire_stage4n stage4n vss cparasitic c=3f
-xwire_div_out div_out vss cparasitic c=5f
+* div_out's wire is the macro's route to its pin, in lo6g.spice
 .ends

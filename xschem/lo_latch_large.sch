@@ -32,18 +32,20 @@ C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=dn}
 C {lab_pin.sym} 220 -170 0 0 {name=l11 lab=track}
 C {lab_pin.sym} 220 -200 0 0 {name=l12 lab=vss}
 T {sense pair, light load on the previous latch} 0 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=M3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=M3 l=0.13u w=8.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l13 lab=qn}
 C {lab_pin.sym} 380 -200 0 0 {name=l14 lab=qp}
 C {lab_pin.sym} 420 -170 0 0 {name=l15 lab=hold}
 C {lab_pin.sym} 420 -200 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=M4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=M4 l=0.13u w=8.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 0 {name=l17 lab=qp}
 C {lab_pin.sym} 580 -200 0 0 {name=l18 lab=qn}
 C {lab_pin.sym} 620 -170 0 0 {name=l19 lab=hold}
 C {lab_pin.sym} 620 -200 0 0 {name=l20 lab=vss}
 T {hold pair, gain above 1 on half the tail
-so a held state survives the clock crossing} 440 -290 0 0 0.2 0.2 {}
+so a held state survives the clock crossing.
+8.5 um: at 8 um the stage stops dividing near 5.2 GHz
+at ff and 1.08 V, at 9 um near 7.3 GHz at slow_hot} 440 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M5 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 0 {name=l21 lab=track}
 C {lab_pin.sym} 80 0 0 0 {name=l22 lab=ckp}

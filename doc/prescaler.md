@@ -24,11 +24,17 @@ The supply of 1.08 V leaves little room for the stack, because these devices nee
 
 | Cell | Tail | Clock pair | Sense pair | Hold pair | Load (W by L) |
 |---|---|---|---|---|---|
-| lo_latch_large | 20 quarter units on vtail, 500 uA | 10 um | 8 um | 8 um | rppd 2 um by 8 um, about 1.07 kohm |
+| lo_latch_large | 20 quarter units on vtail, 500 uA | 10 um | 8 um | 8.5 um | rppd 2 um by 8 um, about 1.07 kohm |
 | lo_latch_medium | 4 units, 400 uA | 8 um | 6 um | 12 um | rppd 2 um by 12 um, about 1.6 kohm |
 | lo_latch_small | 2 units, 200 uA | 4 um | 3 um | 6 um | rppd 1 um by 12 um, about 3.2 kohm |
 
-All pairs use L = 0.13 um in fingers of about 2 um, and the tails use the 5 um / 0.26 um unit. The hold pair of the large latch is kept at 8 um because a wider one slowed the output enough that the first stage missed cycles at 6.9 GHz at slow_hot. The small stages get two units a latch (0.4 mA a stage against the 0.5 mA of the budget), since tails come in whole units and both latches of a pair use the same cell.
+All pairs use L = 0.13 um in fingers of about 2 um, and the tails use the 5 um / 0.26 um unit. The hold pair of the large latch sets the first stage's frequency window (below). The small stages get two units a latch (0.4 mA a stage against the 0.5 mA of the budget), since tails come in whole units and both latches of a pair use the same cell.
+
+## Frequency window
+
+A CML divider divides inside a window of input frequencies around twice the frequency at which it oscillates with its clock held at the bias. For the first stage with the 8 um hold pair, that free oscillation was at 3.55 GHz at fast_hot, 3.56 GHz at ff, 1.08 V and 85 C, 3.37 GHz at fast_cold, 3.19 GHz at typical, 3.00 GHz at slow_hot and 2.86 GHz at slow_cold (hand runs of 14 ns to 20 ns on the schematic). The band of 5.2 GHz to 6.9 GHz therefore lies low in the window at fast devices and high at slow ones. With the clock swing of about 0.16 V on the gates, the window at ff, 1.08 V and 85 C started at 5.2 GHz, where the crossing runs found a miscount (doc/failures/prescaler_low_band_edge.md). At 1.32 V the stage's larger swing widens the window, so fast_hot itself divided there.
+
+More hold gain lowers both edges of the window. With the hold pair at 8.5 um, 15 ns hand runs of the prescaler deck on the schematic locked the first stage from 4.8 GHz at ff, 1.08 V and 85 C up to 7.4 GHz at slow_hot, about 7 % beyond each band edge. A 9 um pair reached 4.6 GHz but lost 7.3 GHz at slow_hot.
 
 ## Input, clock bias and first-stage tail
 
@@ -42,7 +48,7 @@ The wiring estimates in lo_div2 and lo_prescaler are the kit's cparasitic, so th
 
 ## Output stage
 
-lo_div_out is an NMOS pair with a PMOS mirror load on 3 units (300 uA), followed by two inverters. The mirror output falls almost to vss because the tail starves once the mirror turns off, so a plain inverter follows it without a level shift. The first inverter is small, and the second drives the counter input (sg13g2_inv_1 in the testbench).
+lo_div_out is an NMOS pair with a PMOS mirror load on 3 units (300 uA), followed by two inverters. The 5 fF wire estimate on div_out stands once, in spice/lo6g.spice, as the macro's route from the prescaler to its pin. lo_prescaler carries none on its output. The mirror output falls almost to vss because the tail starves once the mirror turns off, so a plain inverter follows it without a level shift. The first inverter is small, and the second drives the counter input (sg13g2_inv_1 in the testbench).
 
 ## Start-up
 
@@ -50,7 +56,7 @@ With the hold gain above 1 on half the tail, the balanced operating point is uns
 
 ## Testbench
 
-benches/prescaler.spice feeds the prescaler from lo_bias with 100 uA into iref and en at vdd, as the macro does. The secondary is a sine of 0.33 V peak on each side around vdd through 100 ohm on each side, the smallest swing that the amplitude row allows. A hand run of the swing_settled deck at slow_hot and code 63, made before the changes described here, put 0.48 V a side on the secondary. div_out drives sg13g2_inv_1. The run lasts 4 ns plus 203 output periods at a 4 ps step.
+benches/prescaler.spice feeds the prescaler from lo_bias with 100 uA into iref and en at vdd, as the macro does. The secondary is a sine of 0.33 V peak on each side around vdd through 100 ohm on each side, the smallest swing that the amplitude row allows. A hand run of the swing_settled deck at slow_hot and code 63, made before the changes described here, put 0.48 V a side on the secondary. div_out drives the macro's 5 fF route and sg13g2_inv_1. The run lasts 4 ns plus 203 output periods at a 4 ps step.
 
 | Figure | Measure |
 |---|---|
