@@ -56,7 +56,7 @@ With the hold gain above 1 on half the tail, the balanced operating point is uns
 
 ## Testbench
 
-benches/prescaler.spice feeds the prescaler from lo_bias with 100 uA into iref and en at vdd, as the macro does. The secondary is a sine of 0.33 V peak on each side around vdd through 100 ohm on each side, the smallest swing that the amplitude row allows. A hand run of the swing_settled deck at slow_hot and code 63, made before the changes described here, put 0.48 V a side on the secondary. div_out drives the macro's 5 fF route and sg13g2_inv_1. The run lasts 4 ns plus 203 output periods at a 4 ps step.
+benches/prescaler.spice feeds the prescaler from lo_bias with 100 uA into iref and en at vdd, as the macro does. The secondary is a sine of 0.33 V peak on each side around vdd through 100 ohm on each side, the smallest swing that the amplitude row allows. A hand run of the swing_settled deck at slow_hot and code 63, made before the changes described here, put 0.48 V a side on the secondary. div_out drives the macro's 5 fF route and sg13g2_inv_1. The run lasts 4 ns plus 203 output periods at a step of 24 points a cycle of the input.
 
 | Figure | Measure |
 |---|---|
