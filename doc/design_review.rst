@@ -146,7 +146,7 @@ found by reading and hand calculation.
      - With the tail set by the code, a model with one Cs0 for each tail setting has 64
        settings and no fit determines them.
      - The form is Cs = Cs0 + kI Itail(code) + Cbank(code) + kv (vdd - 1.2 V) + kt (T - 27 C),
-       with Itail from the leg weights, fitted by lo6g.fit to transistor runs at three codes.
+       with Itail from the leg weights, fitted by lo6g.fit to transistor runs at four codes.
      - Pytest cases of lo6g.fit (an ideal coupled tank reproduced at every code, a known kI
        returned, runs that cannot determine the fit refused). The steps bench uses the same
        fit.

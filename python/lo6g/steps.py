@@ -20,7 +20,7 @@ TAIL_UNIT_A = 100e-6
 TAIL_BASE_UNITS = 22
 TAIL_LEG_UNITS = (0.25, 0.5, 1, 2, 4, 8)
 
-FIT_CODES = (0, 32, 63)
+FIT_CODES = (0, 21, 42, 63)
 BANK_HZ = 6e9
 
 # transient frequency reading
