@@ -155,13 +155,15 @@ found by reading and hand calculation.
      - The benches with the model, trimmed-accuracy, steps and mismatch runs added would have
        cost 260 to 400 CPU minutes.
      - Frequency-only runs start from a kick near the settled swing and last 8.5 ns. The swing
-       and stress rows away from codes 0 and 63 run 16 ns at a 2 ps step. The lo bench runs
-       44 ns. The extracted core is simulated with its fingers merged and KLU, which the
-       per-finger netlist made about ten times slower (doc/failures/finger_netlists.md).
-       The sign-off still needs about 490 CPU minutes, 212 of them in the 15 lo runs, and
-       the budget stands on signoff/pending as cpu-budget.
-     - The README's table of CPU seconds for each bench and the sign-off's total, from
-       `make signoff`.
+       and stress rows away from codes 0 and 63 run 16 ns at a 2 ps step. The lo bench reads
+       stress and division in 44 ns at a 2 ps step from enable, and frequency, swing and
+       current in 10.5 ns at 0.8 ps from a kick. The stress measures are control-language
+       lines that save only the nodes they read. The extracted core is simulated with its
+       fingers merged and KLU, which the per-finger netlist made about ten times slower
+       (doc/failures/finger_netlists.md). Before the lo bench and the stress measures took
+       this form, the sign-off needed about 490 CPU minutes. The CI run now takes 111 CPU
+       minutes in all, 109 of them in the benches of lo6g.
+     - The README's table of CPU seconds for each bench and the CI run's total.
 
 Repairs
 -------

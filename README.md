@@ -37,45 +37,48 @@ lo6g is the 6 GHz local oscillator of a receiver synthesizer, designed at transi
 
 ## Results
 
-Each figure below was made by the named bench in the sign-off run `make signoff` (`signoff run signoff/lo6g.toml`), which writes its table to build/signoff/lo6g/spec/table.md. The column Netlist says what was simulated. Core extracted means that lo_pair and lo_trim_bank are their drawn layouts, extracted by Magic with capacitance only and their fingers merged (doc/layout.md), while the transformer stays a model and lo_bias, lo_buffer and the prescaler are schematics with wire estimates. signoff's table calls these rows "met on the schematic", and its notes name lo_bias, lo_buffer and the prescaler's cells as the blocks of those runs with no layout. Rows not met stand in signoff/pending with their figures and reasons.
+Each figure below was made by the named bench in the sign-off run `make signoff` (`signoff run signoff/lo6g.toml`) of one CI run of `bash .ci/run` on a clean clone, where lo6g ended in SIGNOFF OPEN with every failure on signoff/pending. The run writes its table to build/signoff/lo6g/spec/table.md. The column Netlist says what was simulated. Core extracted means that lo_pair and lo_trim_bank are their drawn layouts, extracted by Magic with capacitance only and their fingers merged (doc/layout.md), while the transformer stays a model and lo_bias, lo_buffer and the prescaler are schematics with wire estimates. signoff's table calls these rows "met on the schematic", and its notes name lo_bias, lo_buffer and the prescaler's cells as the blocks of those runs with no layout. Rows not met stand in signoff/pending with their figures and reasons.
 
 | Row | Limit | Typical | Worst over the five corners | Bench | Netlist |
 |---|---|---|---|---|---|
-| trim_range_high, frequency at code 0 | at least 6.30 GHz | 6.521 GHz | 6.362 GHz, slow_hot | lo | core extracted |
-| trim_range_low, frequency at code 63 | at most 5.70 GHz | 5.454 GHz | 5.667 GHz, fast_cold | lo | core extracted |
-| trim_step, largest step | at most 25 MHz | 21.88 MHz | 23.16 MHz, slow_hot | steps | core extracted |
-| trim_monotonic, smallest step | at least 0 MHz | 13.12 MHz | 12.79 MHz, fast_hot | steps | core extracted |
-| trim_step_mismatch, 8 bank samples at typical | at most 25 MHz | 21.78 to 21.96 MHz | | steps | core extracted |
-| trim_monotonic_mismatch, 8 bank samples at typical | at least 0 MHz | 13.06 to 13.14 MHz | | steps | core extracted |
-| drift, -40 C to 85 C after a 27 C trim | at most 60 MHz | 9.49 MHz | 10.58 MHz, slow_cold | drift | core extracted |
+| trim_range_high, frequency at code 0 | at least 6.30 GHz | 6.516 GHz | 6.359 GHz, slow_hot | lo | core extracted |
+| trim_range_low, frequency at code 63 | at most 5.70 GHz | 5.452 GHz | 5.665 GHz, fast_cold | lo | core extracted |
+| trim_step, largest step | at most 25 MHz | 21.82 MHz | 23.13 MHz, slow_hot | steps | core extracted |
+| trim_monotonic, smallest step | at least 0 MHz | 13.10 MHz | 12.78 MHz, fast_cold | steps | core extracted |
+| trim_step_mismatch, 8 bank samples at typical | at most 25 MHz | 21.74 to 21.91 MHz | | steps | core extracted |
+| trim_monotonic_mismatch, 8 bank samples at typical | at least 0 MHz | 13.03 to 13.15 MHz | | steps | core extracted |
+| drift, -40 C to 85 C after a 27 C trim | at most 60 MHz | 7.98 MHz | 9.20 MHz, slow_cold | drift | core extracted |
 | startup, enable to 90 % of the swing | at most 50 ns | | 13.22 ns, slow_cold (its only corner) | startup | core extracted |
-| amplitude, codes 0 and 63 | at least 0.6 V | 0.990 V, 0.949 V | 0.744 V, slow_hot code 63 | lo | core extracted |
-| device_stress, codes 0 and 63 | at most 1.5 V | 1.240 V | 1.356 V, fast_cold code 63 | lo | core extracted |
-| supply_current, code 32 | at most 10 mA | 8.45 mA | typical only | lo | core extracted |
-| function_typical and function, codes 0, 32 and 63 | 15.99 to 16.01 | 15.999 to 16.000 | 15.995, slow_hot code 0 | lo | core extracted |
-| mixer_drive, codes 0 and 63 | at least 0.5 V | 0.742 V, 0.772 V | 0.673 V, slow_hot code 0 | lo | core extracted |
+| amplitude, codes 0 and 63 | at least 0.6 V | 0.991 V, 0.949 V | 0.742 V, slow_hot code 63 | lo | core extracted |
+| device_stress, codes 0 and 63 | at most 1.5 V | 1.247 V | 1.360 V, fast_cold code 63 | lo | core extracted |
+| supply_current, code 32 | at most 10 mA | 9.10 mA | typical only | lo | core extracted |
+| function_typical and function, codes 0, 32 and 63 | 15.99 to 16.01 | 15.999 to 16.000 | 15.998, slow_hot code 0 | lo | core extracted |
+| mixer_drive, codes 0 and 63 | at least 0.5 V | 0.789 V, 0.815 V | 0.696 V, slow_hot code 0 | lo | core extracted |
 | phase_noise, Leeson estimate (stretch) | at most -108 dBc/Hz | -119.7 dBc/Hz | -117.6 dBc/Hz, slow_hot | pnoise | core extracted |
-| peak_ratio, code 32 (stretch) | 2.7 to 3.3 | 3.142 | 3.123 to 3.163 | tank | core extracted |
-| amplitude_code_extremes, codes 21 and 55 | at least 0.6 V | 0.949 V, 0.931 V | 0.751 V, slow_hot code 55 | swing_settled | core extracted |
-| device_stress_code_extremes, codes 21 and 55 | at most 1.5 V | 1.241 V | 1.357 V, fast_cold code 55 | swing_settled | core extracted |
-| device_gate_bulk, codes 0 and 63 | at most 1.65 V | 1.811 V | 2.070 V, fast_cold code 63 (pending) | lo | core extracted |
-| device_junction, codes 0 and 63 | at most 12 V | 1.709 V | 1.922 V, fast_cold code 63 | lo | core extracted |
-| code_step_stress, codes 32, 48, 40, 44 | at most 1.5 V | 1.387 V | 1.525 V, fast_cold (pending) | code_steps | core extracted |
-| code_step_plate_low, codes 32, 48, 40, 44 | at least -0.2 V | -0.241 V | -0.392 V, fast_cold (pending) | code_steps | core extracted |
-| amplitude_settled, codes 0, 32 and 63 | at most 1 % | 0.18 % at code 0 | 0.37 %, slow_hot code 0 | lo | core extracted |
+| peak_ratio, code 32 (stretch) | 2.7 to 3.3 | 3.143 | 3.124 to 3.164 | tank | core extracted |
+| amplitude_code_extremes, codes 21 and 55 | at least 0.6 V | 0.950 V, 0.932 V | 0.751 V, slow_hot code 55 | swing_settled | core extracted |
+| device_stress_code_extremes, codes 21 and 55 | at most 1.5 V | 1.247 V | 1.361 V, fast_cold code 55 | swing_settled | core extracted |
+| device_gate_bulk, codes 0 and 63 | at most 1.65 V | 1.817 V | 2.076 V, fast_cold code 63 (pending) | lo | core extracted |
+| device_junction, codes 0 and 63 | at most 12 V | 1.720 V | 1.931 V, fast_cold code 0 | lo | core extracted |
+| code_step_stress, codes 32, 48, 40, 44 | at most 1.5 V | 1.388 V | 1.526 V, fast_cold (pending) | code_steps | core extracted |
+| code_step_plate_low, codes 32, 48, 40, 44 | at least -0.2 V | -0.239 V | -0.397 V, fast_cold (pending) | code_steps | core extracted |
+| amplitude_settled, codes 0, 32 and 63 | at most 1 % | 0.08 % at code 0 | 0.41 %, slow_hot code 63 | lo | core extracted |
 | step_halving, code 0 | at most 1 MHz | | 0.58 MHz, fast_cold (its only corner) | step_halving | core extracted |
 | bank_stress, 0.85 V peak on each gate | at most 1.5 V | 1.234 V | 1.358 V, fast_cold code 63 | bank | bank extracted |
-| bank_plate_low | at least -0.2 V | 0.257 V | 0.131 V, fast_hot code 63 | bank | bank extracted |
+| bank_plate_low | at least -0.2 V | 0.257 V | 0.140 V, fast_hot code 63 | bank | bank extracted |
 | bank_unit_q, switched capacitance | at least 40 | | 40.4, slow_hot | bank_ac | bank extracted |
-| bank_step | at least 3 fF | 3.94 fF | 3.40 fF, fast_hot | bank_ac | bank extracted |
-| bank_step_spread | at most 2 % | 0.71 % | 0.79 %, fast_hot | bank_ac | bank extracted |
+| bank_step | at least 3 fF | 3.94 fF | 3.41 fF, fast_cold | bank_ac | bank extracted |
+| bank_step_spread | at most 2 % | 0.71 % | 0.76 %, fast_cold | bank_ac | bank extracted |
 | prescaler_band_edges, 5.2 and 6.9 GHz | 15.99 to 16.01 | 16.000 | 16.000 | prescaler | schematic |
 | prescaler_count, 200 output periods | exactly 0 | 0 | 0 | prescaler | schematic |
+| prescaler_count_low_supply, 5.2 GHz at 1.08 V | exactly 0 | | 0, fast_hot (its only corner) | prescaler | schematic |
 | prescaler_tail, slow corners | at least 0.16 V | | 0.173 V, slow_cold 6.9 GHz | prescaler | schematic |
-| buffer_band_edges, 5.2 and 6.9 GHz | at least 0.55 V | 0.677 V, 0.631 V | 0.578 V, slow_hot 6.9 GHz | buffer | schematic |
-| bias_vcm | 0.63 to 0.77 V | 0.696 V | 0.661 V fast_hot, 0.732 V slow_cold | bias | schematic |
+| buffer_band_edges, 5.2 and 6.9 GHz | at least 0.55 V | 0.699 V, 0.661 V | 0.602 V, slow_hot 6.9 GHz | buffer | schematic |
+| buffer_fast_passives, 6.9 GHz with bcs resistors and MIM | at least 0.55 V | | 0.576 V, slow_hot (its only corner) | buffer | schematic |
+| buffer_tail, slow corners | at least 0.16 V | | 0.182 V, slow_hot 5.2 GHz | buffer | schematic |
+| bias_vcm | 0.63 to 0.77 V | 0.697 V | 0.671 V slow_cold, 0.735 V fast_hot | bias | schematic |
 | bias_tail_unit | 97 to 103 uA | 98.90 uA | 97.32 uA, slow_cold | bias | schematic |
-| bias_settle | at most 15 ns | 13.14 ns | 14.72 ns, slow_hot | bias | schematic |
+| bias_settle | at most 15 ns | 13.15 ns | 14.72 ns, slow_hot | bias | schematic |
 
 The stress rows read the largest |Vgs|, |Vgd| or |Vds| of every sg13_lv device. Junctions to the bulk are not in them. The gate-bulk peak (device_gate_bulk, against the thin oxide's 1.65 V) and the drain and source to bulk peaks (device_junction, against the 12 V junction breakdown) are figures of their own. The model, trimmed-accuracy, trim-logic and flow rows are not measured, since those parts are not built yet (signoff/pending).
 
@@ -142,27 +145,27 @@ CI runs `bash .ci/run`, which installs what it uses, runs `make test` and `make 
 
 ## CPU time
 
-The seconds below are those of each run in the sign-off run `make signoff`, from its deck to its log (for the steps bench, the sum over its ngspice runs). Eight single-threaded runs shared eight cores, so they are close to, and somewhat above, CPU seconds. The lo6g run took 65 minutes of wall time and needs about 490 CPU minutes. That is over the budget of about 200 CPU minutes, and a 2-core machine would run past CI's 120 minutes (signoff/pending, cpu-budget). lo6g_core, its faults included, takes about 1 minute.
+The seconds below are those of each run in the CI run of `bash .ci/run` on a clean clone, from its deck to its log (for the steps bench, the CPU seconds that it records for its ngspice runs). Eight single-threaded runs shared eight cores, so they are close to, and somewhat above, CPU seconds. The whole CI run, tests, netlists, the drawn core, the planted faults and both sign-off runs included, took 15 minutes of wall time and 111 CPU minutes (6,644 s user and 83 s system, measured with /usr/bin/time around `.ci/run`). That is within the budget of about 200 CPU minutes, and a 2-core machine would need about an hour. lo6g_core, its faults included, takes under 1 minute.
 
 | Bench | Runs | One run at typical | All runs |
 |---|---|---|---|
-| lo, 44 ns at 0.8 ps from enable | 15 | 770 to 854 s | 12,727 s |
-| steps, 64-code AC of the bank and three 8.5 ns kicked runs a corner, 8 mismatch samples | 13 | 305 to 393 s | 4,814 s |
-| prescaler, 200 output periods | 10 | 333 to 445 s | 3,773 s |
-| drift, six 16 ns runs | 3 | 899 s | 2,691 s |
-| code_steps, 32 ns at 2 ps | 5 | 338 s | 1,625 s |
-| swing_settled, 16 ns at 2 ps | 10 | 146 to 159 s | 1,614 s |
-| startup, slow_cold | 1 | | 555 s |
-| bank | 10 | 46 to 57 s | 481 s |
-| step_halving, fast_cold | 1 | | 455 s |
-| pnoise | 5 | 51 s | 308 s |
-| bank_ac, 64 AC points | 5 | 49 s | 240 s |
-| tank, two AC sweeps | 5 | 20 s | 81 s |
-| buffer | 10 | 5 to 6 s | 58 s |
-| bias | 5 | 1.5 s | 7 s |
-| Total of the benches | 98 | | 29,429 s, 490 minutes |
+| lo, 44 ns at 2 ps from enable, then 10.5 ns at 0.8 ps from a kick | 15 | 124 to 157 s | 2,093 s |
+| steps, 64-code AC of the bank and four 8.5 ns kicked runs a corner, 8 mismatch samples | 13 | 123 to 133 s | 1,718 s |
+| prescaler, 200 output periods | 11 | 81 to 87 s | 876 s |
+| drift, six 10.5 ns runs | 3 | 188 s | 563 s |
+| swing_settled, 16 ns at 2 ps | 10 | 36 to 40 s | 387 s |
+| code_steps, 32 ns at 2 ps | 5 | 77 s | 352 s |
+| pnoise | 5 | 28 s | 141 s |
+| bank | 10 | 9 to 11 s | 103 s |
+| step_halving, fast_cold | 1 | | 94 s |
+| startup, slow_cold | 1 | | 94 s |
+| bank_ac, 64 AC points | 5 | 14 s | 67 s |
+| buffer | 11 | 3 s | 33 s |
+| tank, two AC sweeps | 5 | 4 s | 17 s |
+| bias | 5 | 1 s | 3 s |
+| Total of the benches | 100 | | 6,541 s, 109 minutes |
 
-The planted fault of lo6g took 106 s of wall time on top.
+The planted fault of lo6g took 27 s of wall time on top.
 
 ## Repository
 

@@ -70,21 +70,22 @@ benches/prescaler.spice feeds the prescaler from lo_bias with 100 uA into iref a
 
 ## Results
 
-All figures are schematic figures with the estimated wire loads, from `signoff sim signoff/lo6g.toml prescaler --corner typical,slow_cold,slow_hot,fast_cold,fast_hot -j 2`. The seconds are those of each single-threaded ngspice run, two at a time on an eight-core machine, so they are close to CPU seconds.
+All figures are schematic figures with the estimated wire loads and the 8.5 um hold pair, from the prescaler runs of the CI run of `bash .ci/run` on a clean clone (`make signoff`). The seconds are those of each single-threaded ngspice run, from its deck to its log, with eight runs sharing eight cores, so they are close to CPU seconds.
 
 | Corner | fin (GHz) | div_ratio | count_error | idd_ma | duty | stage1_tail_v | clock_max_v | input_cap_ff | start_ns | Seconds |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 5.2 | 16.0000 | 0 | 2.88 | 0.477 | 0.295 | 1.19 | 19.0 | 3.3 | 371 |
-| typical | 6.9 | 16.0000 | 0 | 2.86 | 0.469 | 0.284 | 1.18 | 19.1 | 2.9 | 291 |
-| slow_cold | 5.2 | 16.0000 | 0 | 2.16 | 0.479 | 0.184 | 1.09 | 19.9 | 3.0 | 400 |
-| slow_cold | 6.9 | 16.0000 | 0 | 2.14 | 0.472 | 0.173 | 1.09 | 19.9 | 1.8 | 305 |
-| slow_hot | 5.2 | 16.0000 | 0 | 2.30 | 0.464 | 0.200 | 1.09 | 19.5 | 3.8 | 343 |
-| slow_hot | 6.9 | 16.0000 | 0 | 2.28 | 0.453 | 0.188 | 1.09 | 19.5 | 3.1 | 256 |
-| fast_cold | 5.2 | 16.0000 | 0 | 3.45 | 0.490 | 0.390 | 1.28 | 18.4 | 1.4 | 299 |
-| fast_cold | 6.9 | 16.0000 | 0 | 3.44 | 0.487 | 0.381 | 1.28 | 18.6 | 1.4 | 220 |
-| fast_hot | 5.2 | 16.0000 | 0 | 3.62 | 0.476 | 0.399 | 1.28 | 18.2 | 1.9 | 267 |
-| fast_hot | 6.9 | 16.0000 | 0 | 3.62 | 0.468 | 0.394 | 1.28 | 18.1 | 1.9 | 199 |
+| typical | 5.2 | 16.0000 | 0 | 2.88 | 0.477 | 0.297 | 1.19 | 19.1 | 1.8 | 87 |
+| typical | 6.9 | 16.0000 | 0 | 2.86 | 0.469 | 0.284 | 1.18 | 19.2 | 2.9 | 81 |
+| slow_cold | 5.2 | 16.0000 | 0 | 2.16 | 0.479 | 0.184 | 1.09 | 20.0 | 3.0 | 89 |
+| slow_cold | 6.9 | 16.0000 | 0 | 2.14 | 0.474 | 0.173 | 1.09 | 20.0 | 1.8 | 79 |
+| slow_hot | 5.2 | 16.0000 | 0 | 2.30 | 0.464 | 0.201 | 1.09 | 19.6 | 3.9 | 82 |
+| slow_hot | 6.9 | 16.0000 | 0 | 2.28 | 0.453 | 0.188 | 1.09 | 19.6 | 3.1 | 77 |
+| fast_cold | 5.2 | 16.0000 | 0 | 3.45 | 0.490 | 0.392 | 1.28 | 18.5 | 1.4 | 86 |
+| fast_cold | 6.9 | 16.0000 | 0 | 3.44 | 0.487 | 0.381 | 1.28 | 18.7 | 1.4 | 77 |
+| fast_hot | 5.2 | 16.0000 | 0 | 3.63 | 0.477 | 0.403 | 1.28 | 18.2 | 1.9 | 75 |
+| fast_hot | 6.9 | 16.0000 | 0 | 3.62 | 0.469 | 0.395 | 1.28 | 18.2 | 2.9 | 73 |
+| fast_hot at 1.08 V | 5.2 | 16.0000 | 0 | 2.93 | 0.464 | 0.257 | 1.07 | 18.2 | 2.9 | 70 |
 
-The rows prescaler_band_edges (15.99 to 16.01), prescaler_count (exactly 0) and prescaler_tail (at least 0.16 V at slow_cold and slow_hot) are met at every corner they name. In 12-period hand runs at slow_hot the prescaler still divided by 16 at 7.2 GHz and slipped at 7.6 GHz. The lo bench puts the tank at 6.35 GHz at slow_hot and code 0, so 6.9 GHz at slow_hot is already a margin case.
+The rows prescaler_band_edges (15.99 to 16.01), prescaler_count (exactly 0), prescaler_count_low_supply (exactly 0 at fast_hot, 1.08 V and 5.2 GHz) and prescaler_tail (at least 0.16 V at slow_cold and slow_hot) are met at every corner they name. The lo bench puts the tank at 6.36 GHz at slow_hot and code 0, so 6.9 GHz at slow_hot is already a margin case, and the first stage locked up to 7.4 GHz there (Frequency window).
 
-Lo runs of the whole macro with this prescaler and buffer, at slow_hot code 63 and fast_cold code 0, divided by 15.9994 and 15.9996. The clock gates reached 1.54 V above the bulk at fast_cold code 0, against the 1.65 V of device_gate_bulk. Mismatch samples and the other corners and codes of the whole oscillator have not been run.
+In the lo runs of the whole macro in the same CI run, with the core extracted, the function row reads 15.998 to 16.000 at codes 0, 32 and 63 at the five corners. No mismatch samples of the prescaler have been run.
