@@ -116,11 +116,11 @@ found by reading and hand calculation.
        fast_cold against 25 MHz.
      - The tail follows the code: a base leg of 22 units of 100 uA and six binary legs of 1/4
        to 8 units on code[0] to code[5], 2.2 mA at code 0 to 3.775 mA at code 63. The swing
-       at slow_hot falls from 0.876 V at code 0 to 0.745 V at code 55 without a jump.
+       at slow_hot falls from 0.894 V at code 0 to 0.746 V at code 63 without a jump.
      - Rows trim_step, trim_monotonic and their mismatch rows (steps bench). The 64-code
-       sweeps at slow_hot and fast_cold (doc/sweeps, schematic) and the rows
-       amplitude_code_extremes and device_stress_code_extremes at codes 21 and 55, where the
-       sweeps put the least swing.
+       sweeps at slow_hot and fast_cold (doc/sweeps, core extracted) and the rows
+       amplitude_code_extremes and device_stress_code_extremes at codes 24 and 52, where the
+       sweeps put the least swing at fast_cold and the most stress.
    * - DR11
      - high
      - The frequency at a fixed code moved by -3.3 % at slow_hot and +4.6 % at fast_cold, so

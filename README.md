@@ -125,7 +125,7 @@ CI runs `bash .ci/run`, which installs what it uses, runs `make test` and `make 
 
 | Target | What it runs | Results |
 |---|---|---|
-| `make sweeps` | swing_settled at all 64 codes at slow_hot and fast_cold | doc/sweeps, made on the schematic core before it was drawn |
+| `make sweeps` | swing_settled at all 64 codes at slow_hot and fast_cold | doc/sweeps, with the core extracted |
 | `make crossings` | the shorter block benches and the steps bench at four crossing corners | doc/crossings, with the core extracted, and the repairs of its first run's misses |
 | `make core-signoff` | signoff/lo6g_core.toml alone | build/signoff/lo6g_core |
 | `make layout-images` | the layout views | doc/layout |

@@ -20,7 +20,7 @@ The pair devices are 30 um wide (15 fingers of 2 um, L 0.13 um). The width keeps
 | code[4] | 4 | 40 um, 8 fingers | 10 um, 2 fingers | 400 uA |
 | code[5] | 8 | 80 um, 16 fingers | 20 um, 4 fingers | 800 uA |
 
-The tail is 100 uA times (22 + code/4), 2.2 mA at code 0 and 3.775 mA at code 63. The 64-code sweeps (doc/sweeps, schematic) show the swing falling from 0.876 V at code 0 to 0.745 V at code 55 at slow_hot, without a jump at any code.
+The tail is 100 uA times (22 + code/4), 2.2 mA at code 0 and 3.775 mA at code 63. The 64-code sweeps (doc/sweeps, `make sweeps`, core extracted) show the swing falling from 0.894 V at code 0 to 0.746 V at code 63 at slow_hot, without a jump at any code. At fast_cold it bows from 1.117 V at code 0 down to 1.076 V at code 24 and up to 1.220 V at code 63, and the stress stays between 1.360 V and 1.361 V at every code.
 
 ## Trim bank
 

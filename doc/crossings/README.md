@@ -29,8 +29,8 @@ Every row of these benches is met at the four corners in the last run, made afte
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| amplitude_code_extremes | at least 0.6 V | 0.836 V | fast_hot_low, code 21 |
-| device_stress_code_extremes | at most 1.5 V | 1.383 V | slow_cold_high, code 55 |
+| amplitude_code_extremes | at least 0.6 V | 0.831 V | fast_hot_low, code 24 |
+| device_stress_code_extremes | at most 1.5 V | 1.383 V | slow_cold_high, code 52 |
 | bank_stress | at most 1.5 V | 1.380 V | fast_devices_slow_passives, code 63 |
 | bank_plate_low | at least -0.2 V | 0.125 V | fast_hot_low, code 63 |
 | prescaler_band_edges | 15.99 to 16.01 | 16.000 | all |
@@ -44,7 +44,7 @@ Every row of these benches is met at the four corners in the last run, made afte
 | bias_vcm | 0.63 to 0.77 V | 0.663 V and 0.727 V | fast_devices_slow_passives, and the highest of the four |
 | bias_tail_unit | 97 to 103 uA | 97.54 uA | slow_cold_high |
 | bias_settle | at most 15 ns | 13.86 ns | fast_hot_low |
-| trim_step | at most 25 MHz | 23.05 MHz | fast_devices_slow_passives |
-| trim_monotonic | at least 0 MHz | 12.72 MHz | slow_devices_fast_passives |
+| trim_step | at most 25 MHz | 23.07 MHz | fast_devices_slow_passives |
+| trim_monotonic | at least 0 MHz | 12.73 MHz | slow_devices_fast_passives |
 
-The rows buffer_fast_passives and prescaler_count_low_supply set their own sheet resistances or supply on top of each crossing corner, so at these corners they repeat buffer_band_edges and prescaler_count with those values. core_table.md and steps_table.md give each row's least and greatest figure. The run took 1,492 CPU seconds, six runs at a time on eight cores.
+The rows buffer_fast_passives and prescaler_count_low_supply set their own sheet resistances or supply on top of each crossing corner, so at these corners they repeat buffer_band_edges and prescaler_count with those values. core_table.md and steps_table.md give each row's least and greatest figure. The last run took 2,324 CPU seconds of user and system time, measured with time around `make crossings JOBS=7`, seven runs at a time on eight cores.

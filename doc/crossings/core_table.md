@@ -2,8 +2,8 @@ Written by make crossings from signoff sim doc/crossings/core.toml, extracted pa
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential tank swing once settled, at the least swing of the 64-code sweeps (code 55 at slow_hot, code 21 at fast_cold, doc/sweeps); the locked rows hold codes 0 and 63 | at least 0.6 | 0.83602 | V | fast_hot_low code=21 | 0.83602 | 1.0892 | met on the schematic |
-| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device once settled, at the same codes; the sweeps' largest, at code 63, is in the locked row device_stress | at most 1.5 | 1.3833 | V | slow_cold_high code=55 | 1.1145 | 1.3833 | met on the schematic |
+| Differential tank swing once settled, at the least swing of the 64-code sweeps at fast_cold (code 24, doc/sweeps) and at code 52; the least at slow_hot falls at code 63, which the locked row amplitude holds | at least 0.6 | 0.83071 | V | fast_hot_low code=24 | 0.83071 | 1.076 | met on the schematic |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device once settled, at the same codes; the sweeps put the largest at fast_cold code 52, within 0.1 mV of code 63, which the locked row device_stress holds | at most 1.5 | 1.3834 | V | slow_cold_high code=52 | 1.1145 | 1.3834 | met on the schematic |
 | Largest terminal voltage of any bank device under 0.85 V peak on each gate | at most 1.5 | 1.38 | V | fast_devices_slow_passives code=63 | 0.94565 | 1.38 | met on the schematic |
 | Lowest bottom-plate voltage, kept above the switch junctions' turn-on | at least -0.2 | 0.12532 | V | fast_hot_low code=63 | 0.12532 | 0.47726 | met on the schematic |
 | Prescaler division over 200 output periods at both ends of the tank's band, 0.33 V peak on each input through 100 ohm | at least 15.99, at most 16.01 | 16 |  | slow_devices_fast_passives fin=5200000000.0 | 16 | 16 | met on the schematic |
