@@ -72,7 +72,8 @@ def plot(found, rows, units, path):
         for corner, values in sorted(found[row].items()):
             codes = sorted(values)
             axis.plot(codes, [values[code] for code in codes], marker=".", label=corner)
-        axis.set_ylabel(f"{row} ({units[row]})")
+        axis.set_title(row, fontsize=9)
+        axis.set_ylabel(units[row])
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)
     (axes[-1] if len(rows) > 1 else axes).set_xlabel("code")
