@@ -161,8 +161,9 @@ found by reading and hand calculation.
        lines that save only the nodes they read. The extracted core is simulated with its
        fingers merged and KLU, which the per-finger netlist made about ten times slower
        (doc/failures/finger_netlists.md). Before the lo bench and the stress measures took
-       this form, the sign-off needed about 490 CPU minutes. The CI run now takes 111 CPU
-       minutes in all, 109 of them in the benches of lo6g.
+       this form, the sign-off needed about 490 CPU minutes. The last CI run took 161 CPU
+       minutes in all, 156 of them in the benches of lo6g, on a machine about 1.45 times
+       slower than the one on which the same benches took 111.
      - The README's table of CPU seconds for each bench and the CI run's total.
 
 Repairs

@@ -56,8 +56,8 @@ Each figure below was made by the named bench in the sign-off run `make signoff`
 | mixer_drive, codes 0 and 63 | at least 0.5 V | 0.789 V, 0.815 V | 0.696 V, slow_hot code 0 | lo | core extracted |
 | phase_noise, Leeson estimate (stretch) | at most -108 dBc/Hz | -119.7 dBc/Hz | -117.6 dBc/Hz, slow_hot | pnoise | core extracted |
 | peak_ratio, code 32 (stretch) | 2.7 to 3.3 | 3.143 | 3.124 to 3.164 | tank | core extracted |
-| amplitude_code_extremes, codes 21 and 55 | at least 0.6 V | 0.950 V, 0.932 V | 0.751 V, slow_hot code 55 | swing_settled | core extracted |
-| device_stress_code_extremes, codes 21 and 55 | at most 1.5 V | 1.247 V | 1.361 V, fast_cold code 55 | swing_settled | core extracted |
+| amplitude_code_extremes, codes 24 and 52 | at least 0.6 V | 0.941 V, 0.926 V | 0.755 V, slow_hot code 52 | swing_settled | core extracted |
+| device_stress_code_extremes, codes 24 and 52 | at most 1.5 V | 1.247 V | 1.361 V, fast_cold code 52 | swing_settled | core extracted |
 | device_gate_bulk, codes 0 and 63 | at most 1.65 V | 1.817 V | 2.076 V, fast_cold code 63 (pending) | lo | core extracted |
 | device_junction, codes 0 and 63 | at most 12 V | 1.720 V | 1.931 V, fast_cold code 0 | lo | core extracted |
 | code_step_stress, codes 32, 48, 40, 44 | at most 1.5 V | 1.388 V | 1.526 V, fast_cold (pending) | code_steps | core extracted |
@@ -145,27 +145,27 @@ CI runs `bash .ci/run`, which installs what it uses, runs `make test` and `make 
 
 ## CPU time
 
-The seconds below are those of each run in the CI run of `bash .ci/run` on a clean clone, from its deck to its log (for the steps bench, the CPU seconds that it records for its ngspice runs). Eight single-threaded runs shared eight cores, so they are close to, and somewhat above, CPU seconds. The whole CI run, tests, netlists, the drawn core, the planted faults and both sign-off runs included, took 15 minutes of wall time and 111 CPU minutes (6,644 s user and 83 s system, measured with /usr/bin/time around `.ci/run`). That is within the budget of about 200 CPU minutes, and a 2-core machine would need about an hour. lo6g_core, its faults included, takes under 1 minute.
+The seconds below are those of each run in the CI run of `bash .ci/run` on a clean clone, from its deck to its log (for the steps bench, the CPU seconds that it records for its ngspice runs). Eight single-threaded runs shared eight cores, so they are close to, and somewhat above, CPU seconds. The whole CI run, tests, netlists, the drawn core, the planted faults and both sign-off runs included, took 22 minutes of wall time and 161 CPU minutes (9,552 s user and 104 s system, measured with /usr/bin/time around `.ci/run`). That is within the budget of about 200 CPU minutes, and a 2-core machine would need about 80 minutes. An earlier CI run of the same benches and run counts on another machine of the same kind took 111 CPU minutes, every bench about 1.45 times faster, so the figure depends on the machine by that much. lo6g_core, its faults included, takes under 1 minute.
 
 | Bench | Runs | One run at typical | All runs |
 |---|---|---|---|
-| lo, 44 ns at 2 ps from enable, then 10.5 ns at 0.8 ps from a kick | 15 | 124 to 157 s | 2,093 s |
-| steps, 64-code AC of the bank and four 8.5 ns kicked runs a corner, 8 mismatch samples | 13 | 123 to 133 s | 1,718 s |
-| prescaler, 200 output periods | 11 | 81 to 87 s | 876 s |
-| drift, six 10.5 ns runs | 3 | 188 s | 563 s |
-| swing_settled, 16 ns at 2 ps | 10 | 36 to 40 s | 387 s |
-| code_steps, 32 ns at 2 ps | 5 | 77 s | 352 s |
-| pnoise | 5 | 28 s | 141 s |
-| bank | 10 | 9 to 11 s | 103 s |
-| step_halving, fast_cold | 1 | | 94 s |
-| startup, slow_cold | 1 | | 94 s |
-| bank_ac, 64 AC points | 5 | 14 s | 67 s |
-| buffer | 11 | 3 s | 33 s |
-| tank, two AC sweeps | 5 | 4 s | 17 s |
-| bias | 5 | 1 s | 3 s |
-| Total of the benches | 100 | | 6,541 s, 109 minutes |
+| lo, 44 ns at 2 ps from enable, then 10.5 ns at 0.8 ps from a kick | 15 | 197 to 229 s | 3,089 s |
+| steps, 64-code AC of the bank and four 8.5 ns kicked runs a corner, 8 mismatch samples | 13 | 175 s | 2,260 s |
+| prescaler, 200 output periods | 11 | 117 to 123 s | 1,324 s |
+| drift, six 10.5 ns runs | 3 | 256 s | 875 s |
+| swing_settled, 16 ns at 2 ps | 10 | 51 to 52 s | 509 s |
+| code_steps, 32 ns at 2 ps | 5 | 99 s | 493 s |
+| pnoise | 5 | 33 s | 196 s |
+| bank | 10 | 16 to 17 s | 155 s |
+| step_halving, fast_cold | 1 | | 144 s |
+| startup, slow_cold | 1 | | 119 s |
+| bank_ac, 64 AC points | 5 | 27 s | 126 s |
+| buffer | 11 | 4 to 5 s | 47 s |
+| tank, two AC sweeps | 5 | 5 s | 24 s |
+| bias | 5 | 2 s | 8 s |
+| Total of the benches | 100 | | 9,370 s, 156 minutes |
 
-The planted fault of lo6g took 27 s of wall time on top.
+The planted fault of lo6g took 44 s of wall time on top.
 
 ## Repository
 

@@ -74,17 +74,17 @@ All figures are schematic figures with the estimated wire loads and the 8.5 um h
 
 | Corner | fin (GHz) | div_ratio | count_error | idd_ma | duty | stage1_tail_v | clock_max_v | input_cap_ff | start_ns | Seconds |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 5.2 | 16.0000 | 0 | 2.88 | 0.477 | 0.297 | 1.19 | 19.1 | 1.8 | 87 |
-| typical | 6.9 | 16.0000 | 0 | 2.86 | 0.469 | 0.284 | 1.18 | 19.2 | 2.9 | 81 |
-| slow_cold | 5.2 | 16.0000 | 0 | 2.16 | 0.479 | 0.184 | 1.09 | 20.0 | 3.0 | 89 |
-| slow_cold | 6.9 | 16.0000 | 0 | 2.14 | 0.474 | 0.173 | 1.09 | 20.0 | 1.8 | 79 |
-| slow_hot | 5.2 | 16.0000 | 0 | 2.30 | 0.464 | 0.201 | 1.09 | 19.6 | 3.9 | 82 |
-| slow_hot | 6.9 | 16.0000 | 0 | 2.28 | 0.453 | 0.188 | 1.09 | 19.6 | 3.1 | 77 |
-| fast_cold | 5.2 | 16.0000 | 0 | 3.45 | 0.490 | 0.392 | 1.28 | 18.5 | 1.4 | 86 |
-| fast_cold | 6.9 | 16.0000 | 0 | 3.44 | 0.487 | 0.381 | 1.28 | 18.7 | 1.4 | 77 |
-| fast_hot | 5.2 | 16.0000 | 0 | 3.63 | 0.477 | 0.403 | 1.28 | 18.2 | 1.9 | 75 |
-| fast_hot | 6.9 | 16.0000 | 0 | 3.62 | 0.469 | 0.395 | 1.28 | 18.2 | 2.9 | 73 |
-| fast_hot at 1.08 V | 5.2 | 16.0000 | 0 | 2.93 | 0.464 | 0.257 | 1.07 | 18.2 | 2.9 | 70 |
+| typical | 5.2 | 16.0000 | 0 | 2.88 | 0.477 | 0.297 | 1.19 | 19.1 | 1.8 | 117 |
+| typical | 6.9 | 16.0000 | 0 | 2.86 | 0.469 | 0.284 | 1.18 | 19.2 | 2.9 | 123 |
+| slow_cold | 5.2 | 16.0000 | 0 | 2.16 | 0.479 | 0.184 | 1.09 | 20.0 | 3.0 | 125 |
+| slow_cold | 6.9 | 16.0000 | 0 | 2.14 | 0.474 | 0.173 | 1.09 | 20.0 | 1.8 | 118 |
+| slow_hot | 5.2 | 16.0000 | 0 | 2.30 | 0.464 | 0.201 | 1.09 | 19.6 | 3.9 | 116 |
+| slow_hot | 6.9 | 16.0000 | 0 | 2.28 | 0.453 | 0.188 | 1.09 | 19.6 | 3.1 | 126 |
+| fast_cold | 5.2 | 16.0000 | 0 | 3.45 | 0.490 | 0.392 | 1.28 | 18.5 | 1.4 | 129 |
+| fast_cold | 6.9 | 16.0000 | 0 | 3.44 | 0.487 | 0.381 | 1.28 | 18.7 | 1.4 | 121 |
+| fast_hot | 5.2 | 16.0000 | 0 | 3.63 | 0.477 | 0.403 | 1.28 | 18.2 | 1.9 | 123 |
+| fast_hot | 6.9 | 16.0000 | 0 | 3.62 | 0.469 | 0.395 | 1.28 | 18.2 | 2.9 | 116 |
+| fast_hot at 1.08 V | 5.2 | 16.0000 | 0 | 2.93 | 0.464 | 0.257 | 1.07 | 18.2 | 2.9 | 111 |
 
 The rows prescaler_band_edges (15.99 to 16.01), prescaler_count (exactly 0), prescaler_count_low_supply (exactly 0 at fast_hot, 1.08 V and 5.2 GHz) and prescaler_tail (at least 0.16 V at slow_cold and slow_hot) are met at every corner they name. The lo bench puts the tank at 6.36 GHz at slow_hot and code 0, so 6.9 GHz at slow_hot is already a margin case, and the first stage locked up to 7.4 GHz there (Frequency window).
 
