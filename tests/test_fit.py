@@ -91,9 +91,26 @@ def test_two_runs_for_three_unknowns():
         fit.fit(LP, LS, KM, CBANK, ITAIL, runs_of(true_model(), [0, 63]))
 
 
-def test_cp_free_with_the_fixed_mim_is_undetermined():
+def test_cp_free_with_the_fixed_mim_returned():
+    result = fit.fit(LP, LS, KM, CBANK, ITAIL, runs_of(true_model(), [0, 21, 42, 63]))
+    assert result.model.cp == pytest.approx(CP, rel=1e-4)
+    assert result.model.cs0 == pytest.approx(CS0, rel=1e-3)
+
+
+def test_cp_free_with_codes_bunched_is_undetermined():
     with pytest.raises(FitError, match="undetermined"):
-        fit.fit(LP, LS, KM, CBANK, ITAIL, runs_of(true_model(), [0, 21, 42, 63]))
+        fit.fit(LP, LS, KM, CBANK, ITAIL, runs_of(true_model(), [20, 22, 24, 26]))
+
+
+def test_negative_cs0_allowed_where_the_secondary_is_positive():
+    model = Model(LP, LS, KM, 240e-15, -55e-15, 4e-12, 0, 0, CBANK, ITAIL)
+    result = fit.fit(LP, LS, KM, CBANK, ITAIL, runs_of(model, [0, 21, 42, 63]))
+    assert result.model.cs0 == pytest.approx(-55e-15, rel=1e-3)
+
+
+def test_primary_that_is_no_capacitance():
+    with pytest.raises(FitError, match="no tank|no capacitance"):
+        fit.fit(LP, LS, KM, CBANK, ITAIL, runs_of(true_model(), [0, 21, 42, 63]), cp=-10e-15)
 
 
 def test_codes_too_close_for_ki():

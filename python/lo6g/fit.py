@@ -10,14 +10,18 @@ frequencies at three or more codes, kv only when the runs hold two supplies and 
 they hold two temperatures. Otherwise Cs0 also holds the supply and temperature terms of the
 runs, and the model answers only at the runs' own supply and temperature.
 
-Cp comes from the tank's two AC peaks, because f1 alone can't part it from Cs0. On the
-schematic at the typical corner, a fit of Cp, Cs0 and kI to the steps bench's transistor runs
-at ten codes from 0 to 63 put Cp at 236 fF and Cs0 at -37 fF, with a correlation of -0.9994
-between them, where the two peaks put Cp at 141 fF. The free Cp takes up the pull of the
-swing (0.99 V at code 0, 0.91 V mid-band, 0.97 V at code 63), for which the form has no term.
-With Cp from the peaks the form leaves up to 3.3 MHz at those runs, a bow that follows the
-swing, and its steps differ from the transistors' by 0.4 MHz at code 0 (22.49 against
-22.07 MHz) and 0.2 MHz at code 62 (13.33 against 13.52 MHz).
+The steps bench takes Cp from the tank's two AC peaks and fits Cs0 and kI. On the schematic at
+the typical corner, a fit of Cp, Cs0 and kI to its transistor runs at ten codes from 0 to 63
+put Cp at 236 fF and Cs0 at -37 fF, where the two peaks put Cp at 141 fF. The free Cp takes up
+the pull of the swing (0.99 V at code 0, 0.91 V mid-band, 0.97 V at code 63), for which the
+form has no term. With Cp from the peaks the form leaves up to 3.3 MHz at those runs, a bow
+that follows the swing, which moves the steps by less than 0.4 MHz.
+
+The model bench fits Cp as well, because its agreement with the transistors is judged at codes
+between the fit's. On the extracted core at slow_cold, Cp from the peaks left 4.7 MHz at code 28
+against 10-cycle readings of 7.5 ns kicked runs, and a fitted Cp of 274 fF with Cs0 at -77 fF
+left 1.0 MHz. Cs0 is then an offset of the secondary, not a capacitor of its own, so the fit
+requires only Cp and the whole secondary to be positive.
 
 The peaks pin Cp through f1 f2 and f1^2 + f2^2, which give Lp Cp and Ls Cs as the roots of a
 quadratic. The smaller root is taken as the primary, because the design puts the large
@@ -123,7 +127,7 @@ class Model:
             raise FitError(f"no parameter file {path}")
         scalars, lists, ranges, fitted = {}, {"cbank_f": {}, "itail_a": {}}, {}, None
         for number, line in enumerate(path.read_text().splitlines(), start=1):
-            words = line.split()
+            words = line.split("#", 1)[0].split()
             if not words:
                 continue
             try:
@@ -336,12 +340,19 @@ def fit(lp, ls, km, cbank, itail, runs, cp=None, residual_limit=RESIDUAL_LIMIT_H
     deviation = np.sqrt(np.diag(covariance))
     correlation = covariance / np.outer(deviation, deviation)
     uncertainty = {name: deviation[index] * SCALES[name] for index, name in enumerate(names)}
-    for name in ("cp", "cs0"):
-        value = getattr(model, name)
-        if value <= 0:
-            raise FitError(f"the fit puts {name} at {value / 1e-15:.4g} fF, which is no capacitance")
-        if name in names and uncertainty[name] > RELATIVE_LIMIT * value:
-            raise FitError(f"the fit is undetermined: {name} is {value / 1e-15:.4g} fF "
+    # Cs0 is an offset of the secondary, which Cbank and the tail make up, so only Cp and the whole
+    # secondary must be capacitances, and Cs0 is judged against the secondary at mid-code.
+    secondaries = [model.secondary(code, *condition) for code in range(CODES)
+                   for condition in [(vdd, temperature) for vdd in model.vdd_range
+                                     for temperature in model.temperature_range]]
+    if model.cp <= 0:
+        raise FitError(f"the fit puts cp at {model.cp / 1e-15:.4g} fF, which is no capacitance")
+    if min(secondaries) <= 0:
+        raise FitError(f"the fit puts the secondary at {min(secondaries) / 1e-15:.4g} fF, which is no capacitance")
+    scales = {"cp": model.cp, "cs0": model.secondary(CODES // 2, model.vdd_range[0], model.temperature_range[0])}
+    for name, scale in scales.items():
+        if name in names and uncertainty[name] > RELATIVE_LIMIT * scale:
+            raise FitError(f"the fit is undetermined: {name} is {getattr(model, name) / 1e-15:.4g} fF "
                            f"+- {uncertainty[name] / 1e-15:.3g} fF")
     spread = _prediction_spread(problem, scaled, covariance)
     if spread > PREDICTION_LIMIT_HZ:

@@ -157,10 +157,11 @@ def read_frequency(time, voltage, cycles=CYCLES):
     return Reading(cycles / (window[-1] - window[0]), float(swings[-1]), float(settle_pct), float(window[0]))
 
 
-def oscillator(header_text, netlist, folder, code, deck=BENCHES / "steps_tran.spice"):
-    for stop in (STOP_S, LONGER_STOP_S):
+def oscillator(header_text, netlist, folder, code, deck=BENCHES / "steps_tran.spice", stops=(STOP_S, LONGER_STOP_S),
+               cycles=CYCLES):
+    for stop in stops:
         run(transient_deck(header_text, netlist, deck, code, stop), folder, "tran", outputs=("tran.dat",))
-        reading = read_frequency(*read_waveform(Path(folder) / "tran.dat"))
+        reading = read_frequency(*read_waveform(Path(folder) / "tran.dat"), cycles)
         if reading.settle_pct <= SETTLE_LIMIT_PCT:
             break
     if reading.settle_pct > SETTLE_LIMIT_PCT:
