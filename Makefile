@@ -81,4 +81,13 @@ crossings: setup all layout reduced
 		-j $(JOBS) --out $(BUILD)/crossings/steps > $(BUILD)/crossings_steps.log 2>&1
 	{ echo 'Written by make crossings from signoff sim doc/crossings/core.toml steps, extracted pair and bank.'; echo; \
 	  cat $(BUILD)/crossings/steps/spec/table.md; } > doc/crossings/steps_table.md
+
+# Datasheet plots from the run folder of the last make signoff and the drawn core's GDS,
+# committed in doc/datasheet with their generator
+.PHONY: datasheet-plots
+datasheet-plots: setup $(BUILD)/layout/lo_pair.gds $(BUILD)/layout/lo_trim_bank.gds
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	PYTHON_EXE=$(PYTHON_EXE) PYTHONPATH=python python3 -m lo6g.datasheet_plots --run $(BUILD)/signoff/lo6g \
+		--layout $(BUILD)/layout --out doc/datasheet
+
 include layout/layout.mk

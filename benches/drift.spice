@@ -3,7 +3,7 @@
 .include steps_tran.spice
 
 .option method=trap
-.tran 0.8p 10.5n 0 0.8p
+.tran 0.8p 7.5n 0 0.8p
 
 * The trim code is found at 27 C on the transistors: frequency to the power -2.44 is nearly
 * linear in the code (Cs grows by one unit a code and f1 follows Cs^-0.41), so codes 0 and 63
@@ -20,9 +20,9 @@ foreach pass 1 2 3 4
   option temp=27
   run
   let difference = v(dp) - v(dn)
-  meas tran cycle_start when difference=0 rise=1 from=6.5n
-  meas tran cycle_stop when difference=0 rise=21 from=6.5n
-  let frequency = 20 / (cycle_stop - cycle_start)
+  meas tran cycle_start when difference=0 rise=1 from=5.2n
+  meas tran cycle_stop when difference=0 rise=11 from=5.2n
+  let frequency = 10 / (cycle_stop - cycle_start)
   set f$pass = "$&frequency"
   set code$pass = "$next"
   let following = 63
@@ -58,9 +58,9 @@ foreach temperature -40 85
   option temp=$temperature
   run
   let difference = v(dp) - v(dn)
-  meas tran cycle_start when difference=0 rise=1 from=6.5n
-  meas tran cycle_stop when difference=0 rise=21 from=6.5n
-  let shift = abs(20 / (cycle_stop - cycle_start) - $f_trim)
+  meas tran cycle_start when difference=0 rise=1 from=5.2n
+  meas tran cycle_stop when difference=0 rise=11 from=5.2n
+  let shift = abs(10 / (cycle_stop - cycle_start) - $f_trim)
   if shift > $worst
     set worst = "$&shift"
   end

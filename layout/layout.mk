@@ -21,6 +21,25 @@ $(LAYOUT_BUILD)/%.gds: $(LAYOUT_BUILD)/magic/drawn layout/write_gds.tcl layout/f
 	@test -s $(LAYOUT_BUILD)/magic/$*.gds || { echo "Magic wrote no $*.gds, see $(LAYOUT_BUILD)/magic/gds_$*.log"; exit 1; }
 	$(PYTHON_EXE) layout/fix_gds.py $(LAYOUT_BUILD)/magic/$*.gds $@
 
+# LEF views of the pair and the bank for integrators, built and never committed. Each must
+# hold its cell's MACRO with one PIN for each port of the cell's schematic.
+LEF_CELLS := lo_pair lo_trim_bank
+.PHONY: views
+views: layout $(LEF_CELLS:%=$(LAYOUT_BUILD)/%.lef)
+
+$(LAYOUT_BUILD)/%.lef: $(LAYOUT_BUILD)/magic/drawn layout/write_lef.tcl $(BUILD)/xschem/%.spice
+	rm -f $(LAYOUT_BUILD)/magic/$*.lef
+	cd $(LAYOUT_BUILD)/magic && LAYOUT_CELL=$* $(MAGIC) $(CURDIR)/layout/write_lef.tcl < /dev/null > lef_$*.log 2>&1
+	@! grep -E '^Error|error while' $(LAYOUT_BUILD)/magic/lef_$*.log || { echo "Magic failed, see $(LAYOUT_BUILD)/magic/lef_$*.log"; exit 1; }
+	@test -s $(LAYOUT_BUILD)/magic/$*.lef || { echo "Magic wrote no $*.lef, see $(LAYOUT_BUILD)/magic/lef_$*.log"; exit 1; }
+	@grep -qx 'MACRO $*' $(LAYOUT_BUILD)/magic/$*.lef || { echo "$*.lef holds no MACRO $*"; exit 1; }
+	@ports=$$(awk 'tolower($$1) == ".subckt" && $$2 == "$*" {for (i = 3; i <= NF; i++) print $$i}' $(BUILD)/xschem/$*.spice | sort | paste -sd ' '); \
+	pins=$$(awk '$$1 == "PIN" {print $$2}' $(LAYOUT_BUILD)/magic/$*.lef | sort | paste -sd ' '); \
+	test -n "$$ports" || { echo "no subcircuit $* in $(BUILD)/xschem/$*.spice"; exit 1; }; \
+	test "$$pins" = "$$ports" || { echo "$*.lef has the pins $$pins but the schematic the ports $$ports"; exit 1; }; \
+	echo "$*.lef: MACRO $* with the pins $$pins"
+	cp $(LAYOUT_BUILD)/magic/$*.lef $@
+
 # schematic of one unit, cut from the bank's netlist so that its sizes follow the bank's
 $(LAYOUT_BUILD)/lo_bank_unit.spice: $(BUILD)/xschem/lo_trim_bank.spice
 	@mkdir -p $(@D)

@@ -24,6 +24,7 @@ module lo6g_model (
   // conditions, and the range that the fit covers
   real vdd, temperature;
   real vdd_low, vdd_high, temperature_low, temperature_high;
+  real own_vdd, own_temperature;
   bit  fitted_kv, fitted_kt;
 
   real startup_ns = 15.0;
@@ -68,17 +69,22 @@ module lo6g_model (
     fitted_kv = 0;
     fitted_kt = 0;
     seen = '0;
+    own_vdd = -1e9;
 
     while ($fgets(line, file)) begin
-      if ($sscanf(line, "%s", name) != 1 || name.substr(0, 0) == "#") continue;
-      if (name == "cbank_f" || name == "itail_a") begin
+      if ($sscanf(line, "%s", name) != 1 || name.substr(0, 0) == "#") begin
+        // blank or comment line
+      end else if (name == "cbank_f" || name == "itail_a") begin
         fields = $sscanf(line, "%s %d %f", name, index, value);
         if (fields != 3 || index < 0 || index >= CODES) $fatal(1, "lo6g_model: %s can't read: %s", path, line);
         if (name == "cbank_f") cbank[index] = value;
         else itail[index] = value;
-      end else if (name == "vdd_v" || name == "temperature_c") begin
+      end else if (name == "vdd_v" || name == "temperature_c" || name == "conditions") begin
         if ($sscanf(line, "%s %f %f", name, value, second) != 3) $fatal(1, "lo6g_model: %s can't read: %s", path, line);
-        if (name == "vdd_v") begin
+        if (name == "conditions") begin
+          own_vdd = value;
+          own_temperature = second;
+        end else if (name == "vdd_v") begin
           vdd_low = value;
           vdd_high = second;
           seen[8] = 1;
@@ -118,8 +124,9 @@ module lo6g_model (
     div_clk = 1'b0;
     if (!$value$plusargs("lo6g_parameters=%s", path)) $fatal(1, "lo6g_model: no +lo6g_parameters=FILE");
     load(path);
-    vdd = vdd_low;
-    temperature = temperature_low;
+    // the corner's own conditions, where the file gives them
+    vdd = own_vdd > -1e9 ? own_vdd : vdd_low;
+    temperature = own_vdd > -1e9 ? own_temperature : temperature_low;
     void'($value$plusargs("lo6g_vdd=%f", vdd));
     void'($value$plusargs("lo6g_temperature=%f", temperature));
     void'($value$plusargs("lo6g_startup_ns=%f", startup_ns));

@@ -160,6 +160,17 @@ def test_parameters_round_trip(tmp_path):
     again = Model.read(tmp_path / "model.txt")
     assert np.allclose(again.frequencies(), model.frequencies(), rtol=1e-9)
     assert again.fitted == ("cs0", "ki")
+    assert again.conditions is None
+
+
+def test_conditions_round_trip(tmp_path):
+    model = true_model(3e-12, kv=-8e-15, kt=0.05e-15)
+    model.conditions = (1.32, -40.0)
+    model.write(tmp_path / "model.txt")
+    again = Model.read(tmp_path / "model.txt")
+    assert again.conditions == (1.32, -40.0)
+    assert again.frequency(10) == pytest.approx(model.frequency(10, 1.32, -40), rel=1e-9)
+    assert again.frequency(10) != pytest.approx(model.frequency(10, 1.08, -40), rel=1e-6)
 
 
 def test_missing_parameter_file(tmp_path):

@@ -41,18 +41,19 @@ def test_steady_sine():
     assert reading.frequency == pytest.approx(6.1e9, rel=1e-6)
     assert reading.amplitude == pytest.approx(0.9, rel=1e-3)
     assert reading.settle_pct < 0.01
-    assert reading.start == pytest.approx(8e-9 - 20 / 6.1e9, abs=1 / 6.1e9)
+    assert reading.start == pytest.approx(8e-9 - steps.CYCLES / 6.1e9, abs=1 / 6.1e9)
 
 
 def test_growing_sine():
-    # The swing grows by 3 % over the last 20 cycles.
+    # The swing grows by 3 % every 20 cycles.
     reading = steps.read_frequency(*sine(5.5e9, lambda time: 0.9 * (1 + 0.03 * time / (20 / 5.5e9))))
     assert reading.frequency == pytest.approx(5.5e9, rel=1e-5)
-    assert reading.settle_pct == pytest.approx(100 * 0.03 * 19 / 20 / (1 + 0.03 * 8e-9 * 5.5e9 / 20), rel=0.05)
+    growth = 0.03 * (steps.CYCLES - 1) / 20
+    assert reading.settle_pct == pytest.approx(100 * growth / (1 + 0.03 * 8e-9 * 5.5e9 / 20), rel=0.05)
 
 
 def test_too_few_cycles():
-    with pytest.raises(StepsError, match="fewer than the 20"):
+    with pytest.raises(StepsError, match=f"fewer than the {steps.CYCLES} "):
         steps.read_frequency(*sine(1e9, lambda time: 1 + 0 * time, stop=10e-9))
 
 

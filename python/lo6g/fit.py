@@ -85,6 +85,8 @@ class Model:
     vdd_range: tuple = (VDD_REFERENCE, VDD_REFERENCE)
     temperature_range: tuple = (TEMPERATURE_REFERENCE, TEMPERATURE_REFERENCE)
     fitted: tuple = ("cp", "cs0", "ki", "kv", "kt")
+    # the supply and temperature of the corner that the model stands for, where not the range's first
+    conditions: tuple = None
 
     def secondary(self, code, vdd, temperature):
         self._check_conditions(vdd, temperature)
@@ -92,8 +94,9 @@ class Model:
                 + self.kv * (vdd - VDD_REFERENCE) + self.kt * (temperature - TEMPERATURE_REFERENCE))
 
     def frequency(self, code, vdd=None, temperature=None):
-        vdd = self.vdd_range[0] if vdd is None else vdd
-        temperature = self.temperature_range[0] if temperature is None else temperature
+        own_vdd, own_temperature = self.conditions or (self.vdd_range[0], self.temperature_range[0])
+        vdd = own_vdd if vdd is None else vdd
+        temperature = own_temperature if temperature is None else temperature
         try:
             return peaks(self.lp, self.ls, self.km, self.cp, self.secondary(code, vdd, temperature))[0]
         except BudgetError as error:
@@ -116,6 +119,8 @@ class Model:
                  f"kt_f_per_k {self.kt:.9e}", f"vdd_v {self.vdd_range[0]:.6g} {self.vdd_range[1]:.6g}",
                  f"temperature_c {self.temperature_range[0]:.6g} {self.temperature_range[1]:.6g}",
                  f"fitted {' '.join(self.fitted)}"]
+        if self.conditions:
+            lines.append(f"conditions {self.conditions[0]:.6g} {self.conditions[1]:.6g}")
         lines += [f"cbank_f {code} {value:.9e}" for code, value in enumerate(self.cbank)]
         lines += [f"itail_a {code} {value:.9e}" for code, value in enumerate(self.itail)]
         Path(path).write_text("\n".join(lines) + "\n")
@@ -133,7 +138,7 @@ class Model:
             try:
                 if words[0] in lists and len(words) == 3:
                     lists[words[0]][int(words[1])] = float(words[2])
-                elif words[0] in ("vdd_v", "temperature_c") and len(words) == 3:
+                elif words[0] in ("vdd_v", "temperature_c", "conditions") and len(words) == 3:
                     ranges[words[0]] = (float(words[1]), float(words[2]))
                 elif words[0] == "fitted":
                     fitted = tuple(words[1:])
@@ -144,7 +149,7 @@ class Model:
             except ValueError:
                 raise FitError(f"{path} line {number} can't be read: {line.strip()}") from None
         names = ["lp_h", "ls_h", "km", "cp_f", "cs0_f", "ki_f_per_a", "kv_f_per_v", "kt_f_per_k"]
-        missing = [name for name in names if name not in scalars] + [name for name in ranges.keys() ^ {"vdd_v", "temperature_c"}]
+        missing = [name for name in names if name not in scalars] + sorted({"vdd_v", "temperature_c"} - ranges.keys())
         if missing or fitted is None:
             raise FitError(f"{path} lacks {missing[0] if missing else 'fitted'}")
         for name, values in lists.items():
@@ -155,7 +160,7 @@ class Model:
             raise FitError(f"{path} holds a value that is not finite")
         return cls(*values, np.array([lists["cbank_f"][code] for code in range(CODES)]),
                    np.array([lists["itail_a"][code] for code in range(CODES)]),
-                   ranges["vdd_v"], ranges["temperature_c"], fitted)
+                   ranges["vdd_v"], ranges["temperature_c"], fitted, ranges.get("conditions"))
 
 
 @dataclass

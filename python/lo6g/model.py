@@ -21,10 +21,6 @@ AGREEMENT_CODES = (4, 12, 20, 28, 35, 43, 51, 59)
 CONDITION_CODE = 32
 TARGET_HZ = 6.0e9
 
-# A 10-cycle reading at 7.5 ns moved by 0.1 MHz at most from one at 13 ns (slow_cold, code 63).
-STOPS_S = (7.5e-9, steps.LONGER_STOP_S)
-CYCLES = 10
-
 
 class ModelError(SpiceError):
     """A run, a search or a reading that the bench can't use."""
@@ -117,7 +113,7 @@ def measure(header, netlist, folder, tank_deck, xfmr, bank_deck=BENCHES / "steps
     clock = steps._Clock(folder / "cpu_seconds.txt")
 
     def oscillator(name, code, text=header_text):
-        return clock(name, steps.oscillator, text, netlist, folder / name, code, oscillator_deck, STOPS_S, CYCLES)
+        return clock(name, steps.oscillator, text, netlist, folder / name, code, oscillator_deck)
 
     cbank = clock("bank", steps.bank_capacitance, header_text, netlist, folder / "bank", bank_deck)
     peaks = clock("tank", tank.measure, header, netlist, tank_deck, folder / "tank", xfmr, folder / "xfmr")
@@ -135,6 +131,7 @@ def measure(header, netlist, folder, tank_deck, xfmr, bank_deck=BENCHES / "steps
 
     itail = np.array([steps.tail_current(code) for code in range(fit.CODES)])
     result = fit.fit(lp, ls, km, cbank, itail, runs)
+    result.model.conditions = (vdd, temperature)
     parameters = folder / "model.txt"
     result.model.write(parameters)
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")

@@ -25,11 +25,13 @@ BANK_HZ = 6e9
 
 # transient frequency reading
 STEP_S = 0.8e-12
-STOP_S = 8.5e-9
+# The last 10 cycles of 7.5 ns read within 0.1 MHz of 20 cycles of a 13 ns run at slow_cold
+# code 63, where the swing settles slowest (doc/failures/model_cp_from_peaks.md has the runs).
+STOP_S = 7.5e-9
 # one longer run where the swing still moves at the end of the first, as at slow_hot code 63,
 # where the bias takes about 10 ns to recover from the kick
 LONGER_STOP_S = 13e-9
-CYCLES = 20
+CYCLES = 10
 SETTLE_LIMIT_PCT = 1.0
 
 
@@ -157,11 +159,10 @@ def read_frequency(time, voltage, cycles=CYCLES):
     return Reading(cycles / (window[-1] - window[0]), float(swings[-1]), float(settle_pct), float(window[0]))
 
 
-def oscillator(header_text, netlist, folder, code, deck=BENCHES / "steps_tran.spice", stops=(STOP_S, LONGER_STOP_S),
-               cycles=CYCLES):
-    for stop in stops:
+def oscillator(header_text, netlist, folder, code, deck=BENCHES / "steps_tran.spice"):
+    for stop in (STOP_S, LONGER_STOP_S):
         run(transient_deck(header_text, netlist, deck, code, stop), folder, "tran", outputs=("tran.dat",))
-        reading = read_frequency(*read_waveform(Path(folder) / "tran.dat"), cycles)
+        reading = read_frequency(*read_waveform(Path(folder) / "tran.dat"))
         if reading.settle_pct <= SETTLE_LIMIT_PCT:
             break
     if reading.settle_pct > SETTLE_LIMIT_PCT:
