@@ -2,6 +2,8 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 
 BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)

@@ -66,15 +66,26 @@ First review
      - medium
      - A single-LC model fitted at two codes leaves about 3 MHz of form error, and a
        least-squares fit accepts input that cannot determine it.
-     - The fit (lo6g.fit) uses the coupled-tank form of DR13 and refuses input that cannot
-       determine it. The SystemVerilog model is not built yet.
-     - Pytest cases of lo6g.fit. The model's own rows stand on signoff/pending.
+     - The SystemVerilog model lo6g_model uses the coupled-tank form of DR13. The model bench
+       fits it at each corner to four codes at the corner's own supply and temperature and to
+       one code at a second supply and at a second temperature, with Cp fitted too
+       (doc/failures/model_cp_from_peaks.md). Its eight agreement codes are none of the fit
+       codes, and lo6g.fit refuses input that cannot determine it.
+     - Row model_agreement at every corner. Pytest cases of lo6g.fit (an ideal tank
+       reproduced, a known kI and a free Cp returned, codes bunched at one end refused).
    * - DR7
      - medium
      - The first window loses the start-up time, a stopped div_out hangs the search, and a
        target outside the range ends silently.
-     - Not built yet.
-     - To come with the trim logic and its bench (pending key trim-logic).
+     - lo6g_trim waits 64 reference cycles after start and after every code change, ends a
+       window whose handshake has not finished 1,024 cycles after it opened with error set, and
+       sets error for a kept count more than one step from 3840. The datasheet's tester
+       procedure raises enable 50 cycles ahead of start and waits 4,075 cycles, the longest
+       search.
+     - Rows logic_bench and logic_reset, whose bench has the cases div_clk idle low and high,
+       a late start with f(32) at 6.025 GHz (code 33 found), a reset in mid-window and a new
+       search, targets above and below the range, and a count of exactly 3840. The planted
+       fault trim_keeps_bit_at_target.patch.
    * - DR8
      - medium
      - The benches as planned cost 200 to 290 CPU minutes.
@@ -82,7 +93,8 @@ First review
        the start with a kick, and locates the trim code in four short runs. The rows at the tail
        boundaries read only swing and stress, so their swing bench runs at a 2 ps step, which read
        within 0.6 % of the 0.8 ps lo bench in swing and stress at typical code 0, fast_cold code
-       16 and slow_hot code 47.
+       16 and slow_hot code 47. The trim search runs in the model bench, on the model fitted
+       there, and the model-moving fault is caught by the bank's AC bench at about 27 s a corner.
      - CPU time of each bench at typical in the README.
    * - DR9
      - low
@@ -147,9 +159,9 @@ found by reading and hand calculation.
        settings and no fit determines them.
      - The form is Cs = Cs0 + kI Itail(code) + Cbank(code) + kv (vdd - 1.2 V) + kt (T - 27 C),
        with Itail from the leg weights, fitted by lo6g.fit to transistor runs at four codes.
-     - Pytest cases of lo6g.fit (an ideal coupled tank reproduced at every code, a known kI
-       returned, runs that cannot determine the fit refused). The steps bench uses the same
-       fit.
+     - Rows model_agreement and trim_step at every corner. Pytest cases of lo6g.fit (an ideal
+       coupled tank reproduced at every code, a known kI returned, runs that cannot determine
+       the fit refused). The steps bench uses the same form with Cp from the tank's peaks.
    * - DR14
      - medium
      - The benches with the model, trimmed-accuracy, steps and mismatch runs added would have

@@ -65,7 +65,17 @@ module lo6g_trim (
   logic window_stage, window_seen, window_previous;
   logic request_stage, request_seen;
   logic acknowledge;
+  // The 13-bit edge count is three sections with registered carries, since one 13-bit
+  // incrementer missed the 2.0 ns of div_clk at the slow corner. A carry reaches the top section
+  // two edges late, long before the count is read after the handshake.
+  logic [3:0] count_low, count_middle;
+  logic [4:0] count_high;
+  logic carry_low, carry_middle;
+  logic first_edge;
   logic [12:0] edge_count;
+
+  assign first_edge = window_seen & ~window_previous;
+  assign edge_count = {count_high, count_middle, count_low};
 
   always_ff @(posedge div_clk or negedge div_reset_n) begin
     if (!div_reset_n) begin
@@ -75,16 +85,33 @@ module lo6g_trim (
       request_stage <= 1'b0;
       request_seen <= 1'b0;
       acknowledge <= 1'b0;
-      edge_count <= 13'd0;
+      count_low <= 4'd0;
+      count_middle <= 4'd0;
+      count_high <= 5'd0;
+      carry_low <= 1'b0;
+      carry_middle <= 1'b0;
     end else begin
       window_stage <= window;
       window_seen <= window_stage;
       window_previous <= window_seen;
       request_stage <= request;
       request_seen <= request_stage;
-      // The count stands still from the edge after the window closes until the next window.
+      // The count stands still from two edges after the window closes until the next window.
       acknowledge <= request_seen & ~window_seen;
-      if (window_seen) edge_count <= window_previous ? edge_count + 13'd1 : 13'd1;
+      // the window's first edge loads 1, so that it counts too
+      if (first_edge) begin
+        count_low <= 4'd1;
+        count_middle <= 4'd0;
+        count_high <= 5'd0;
+        carry_low <= 1'b0;
+        carry_middle <= 1'b0;
+      end else begin
+        if (window_seen) count_low <= count_low + 4'd1;
+        carry_low <= window_seen && count_low == 4'd15;
+        if (carry_low) count_middle <= count_middle + 4'd1;
+        carry_middle <= carry_low && count_middle == 4'd15;
+        if (carry_middle) count_high <= count_high + 5'd1;
+      end
     end
   end
 

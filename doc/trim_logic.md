@@ -32,7 +32,7 @@ One 10-bit timer serves the settle, the window and the time-out. It restarts at 
 
 ## Crossing
 
-The edge counter has 13 bits and runs in the div_clk domain. The window level reaches that domain through two flops, and a third flop marks its first cycle, in which the counter loads 1. The counter counts every div_clk edge at which the synchronised window is high and stands still otherwise. The request also crosses through two flops. The div_clk domain raises the acknowledge once it sees the request with the window already closed, and drops it when the request falls. The acknowledge returns through two flops. The clk domain copies the count in the cycle after it sees the acknowledge, when the count has not moved for at least two reference cycles, so no multi-bit value is sampled while it moves. The counter keeps its value until the first edge of the next window, which opens only after the acknowledge has fallen.
+The edge counter has 13 bits and runs in the div_clk domain. The window level reaches that domain through two flops, and a third flop marks its first cycle, in which the counter loads 1. The counter counts every div_clk edge at which the synchronised window is high and stands still otherwise. It is built of three sections of 4, 4 and 5 bits, each above the lowest taking a registered carry from the one below, so that no path holds a 13-bit incrementer at 2.0 ns (doc/failures/edge_counter_setup.md). A carry reaches the top section two edges late, and the count is final two edges after the window closes. The request also crosses through two flops. The div_clk domain raises the acknowledge once it sees the request with the window already closed, and drops it when the request falls. The acknowledge returns through two flops. The clk domain copies the count in the cycle after it sees the acknowledge, when the count has not moved for at least two reference cycles, so no multi-bit value is sampled while it moves. The counter keeps its value until the first edge of the next window, which opens only after the acknowledge has fallen.
 
 The div_clk domain has a reset synchroniser of its own. rst_n clears it at once whether div_clk runs or not, and it stays in reset until div_clk has run two edges.
 
