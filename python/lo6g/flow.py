@@ -136,8 +136,10 @@ def check_derate(sdc_text):
 def run_flow(folder, rtl, home):
     for stage in ("logs", "objects", "reports", "results"):
         shutil.rmtree(folder / stage, ignore_errors=True)
+    # Yosys's abc can hang where TERM is unset and TMPDIR is long, as under CI.
+    environment = dict(os.environ, TMPDIR="/tmp")
     _run(["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={folder}",
-          f"NUM_CORES={cores()}", f"VERILOG_FILES={rtl}"], folder / "flow.log", cwd=folder)
+          f"NUM_CORES={cores()}", f"VERILOG_FILES={rtl}"], folder / "flow.log", cwd=folder, env=environment)
 
 
 def corner_slacks(results, liberty, log):
