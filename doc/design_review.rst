@@ -166,16 +166,18 @@ found by reading and hand calculation.
      - medium
      - The benches with the model, trimmed-accuracy, steps and mismatch runs added would have
        cost 260 to 400 CPU minutes.
-     - Frequency-only runs start from a kick near the settled swing and last 8.5 ns. The swing
+     - Frequency-only runs start from a kick near the settled swing, last 7.5 ns and are read
+       over their last 10 cycles. The swing
        and stress rows away from codes 0 and 63 run 16 ns at a 2 ps step. The lo bench reads
        stress and division in 44 ns at a 2 ps step from enable, and frequency, swing and
        current in 10.5 ns at 0.8 ps from a kick. The stress measures are control-language
        lines that save only the nodes they read. The extracted core is simulated with its
        fingers merged and KLU, which the per-finger netlist made about ten times slower
        (doc/failures/finger_netlists.md). Before the lo bench and the stress measures took
-       this form, the sign-off needed about 490 CPU minutes. The last CI run took 161 CPU
-       minutes in all, 156 of them in the benches of lo6g, on a machine about 1.45 times
-       slower than the one on which the same benches took 111.
+       this form, the sign-off needed about 490 CPU minutes. The CI run with the model, logic
+       and flow benches took 161 CPU minutes in all, 155 of them in the benches of lo6g. The
+       machine's speed varies between runs, and at the speed of the CI run before it the same
+       sign-off would take about 215.
      - The README's table of CPU seconds for each bench and the CI run's total.
 
 Repairs

@@ -162,10 +162,11 @@ def model_frequencies(path, corner):
         raise PlotError(str(error)) from None
 
 
-def read_frequencies(run, corners):
+def read_frequencies(run, corners, bench=None):
     """Each corner's model and transistor points: the model bench's where the run holds it, else the steps bench's."""
     spec = Path(run) / "spec"
-    bench = "model" if (spec / "model").is_dir() else "steps"
+    if bench is None:
+        bench = "model" if (spec / "model").is_dir() else "steps"
     found = {}
     for name in CORNERS:
         folder = spec / bench / name
@@ -419,6 +420,8 @@ def main(argv=None):
             swing_limits_v = {row: limit(rows, row, "min") for row in SWING_ROWS}
             startup_limit_ns = limit(rows, "startup", "max")
             bench, frequencies = read_frequencies(run, corners)
+            # the step row's own source, whose Cp comes from the tank's peaks
+            _, step_frequencies = read_frequencies(run, corners, "steps")
             swing = read_swing(run)
             t90_ns = read_figure(run, "startup", STARTUP_CORNER)
             waveform = read_waveform(run / "spec" / "startup" / STARTUP_CORNER / WAVEFORM)
@@ -438,13 +441,13 @@ def main(argv=None):
         out = arguments.out
         out.mkdir(parents=True, exist_ok=True)
         plot_frequency(frequencies, bench, out / "frequency.png", run)
-        plot_step(frequencies, bench, step_limit_hz, out / "step.png", run)
+        plot_step(step_frequencies, "steps", step_limit_hz, out / "step.png", run)
         plot_swing(swing, swing_limits_v, out / "swing.png", run)
         plot_startup(waveform, t90_ns, startup_limit_ns, out / "startup.png", run)
         plot_core(pictures, out / "core.png", run)
 
     if bench == "steps":
-        print(f"{run} holds no model bench, so frequency and step come from the steps bench")
+        print(f"{run} holds no model bench, so frequency comes from the steps bench")
     for name in ("frequency", "step", "swing", "startup", "core"):
         png = out / f"{name}.png"
         print(f"{png}: {png.stat().st_size} bytes")

@@ -25,8 +25,8 @@ BANK_HZ = 6e9
 
 # transient frequency reading
 STEP_S = 0.8e-12
-# The last 10 cycles of 7.5 ns read within 0.1 MHz of 20 cycles of a 13 ns run at slow_cold
-# code 63, where the swing settles slowest (doc/failures/model_cp_from_peaks.md has the runs).
+# At slow_cold code 63, where the swing settles slowest, the last 10 cycles of 7.5 ns read
+# 0.11 MHz above the last 10 cycles of 8.5 ns, with the swing moving by 0.45 % over them.
 STOP_S = 7.5e-9
 # one longer run where the swing still moves at the end of the first, as at slow_hot code 63,
 # where the bias takes about 10 ns to recover from the kick

@@ -1,6 +1,6 @@
 # lo6g
 
-lo6g is the 6 GHz local oscillator of a receiver synthesizer, designed at transistor level on the IHP SG13G2 kit. An NMOS cross-coupled pair drives a transformer-coupled class-F tank whose second impedance peak sits near the third harmonic and squares the drain waveform. A 6-bit bank of MIM units on the secondary trims the frequency, a tail of 100 uA units that grows with the code in six binary legs keeps the swing nearly flat across the band, a CML buffer drives the mixer's LO port and a CML divide-by-16 prescaler feeds the trim counter. The pair and the bank are drawn in Magic, and every row of the oscillator is simulated on their extracted netlists.
+lo6g is the 6 GHz local oscillator of a receiver synthesizer, designed at transistor level on the IHP SG13G2 kit. An NMOS cross-coupled pair drives a transformer-coupled class-F tank whose second impedance peak sits near the third harmonic and squares the drain waveform. A 6-bit bank of MIM units on the secondary trims the frequency, a tail of 100 uA units that grows with the code in six binary legs keeps the swing nearly flat across the band, a CML buffer drives the mixer's LO port and a CML divide-by-16 prescaler feeds the trim logic. The trim logic (rtl/lo6g_trim.sv) counts the prescaler's edges against a 50 MHz reference and finds the code nearest 6.000 GHz in one successive-approximation search, and a real-number model (model/lo6g_model.sv), fitted at each corner to transistor runs, stands in for the oscillator in its benches. The pair and the bank are drawn in Magic, and every row of the oscillator is simulated on their extracted netlists. doc/datasheet.md is the datasheet, with the tester procedure.
 
 ```
             iref  en                          code[5:0]
@@ -35,6 +35,8 @@ lo6g is the 6 GHz local oscillator of a receiver synthesizer, designed at transi
 | lop, lon | out | LO drive of the mixer's LO port |
 | div_out | out | tank frequency divided by 16, CMOS, for the trim counter |
 
+The trim logic lo6g_trim has the ports clk (the 50 MHz reference), rst_n, start, div_clk (from div_out), code[5:0] (to c0 to c5), done, busy and error (doc/trim_logic.md).
+
 ## Results
 
 Each figure below was made by the named bench in the sign-off run `make signoff` (`signoff run signoff/lo6g.toml`) of one CI run of `bash .ci/run` on a clean clone, where lo6g ended in SIGNOFF OPEN with every failure on signoff/pending. The run writes its table to build/signoff/lo6g/spec/table.md. The column Netlist says what was simulated. Core extracted means that lo_pair and lo_trim_bank are their drawn layouts, extracted by Magic with capacitance only and their fingers merged (doc/layout.md), while the transformer stays a model and lo_bias, lo_buffer and the prescaler are schematics with wire estimates. signoff's table calls these rows "met on the schematic", and its notes name lo_bias, lo_buffer and the prescaler's cells as the blocks of those runs with no layout. Rows not met stand in signoff/pending with their figures and reasons.
@@ -47,7 +49,9 @@ Each figure below was made by the named bench in the sign-off run `make signoff`
 | trim_monotonic, smallest step | at least 0 MHz | 13.10 MHz | 12.78 MHz, fast_cold | steps | core extracted |
 | trim_step_mismatch, 8 bank samples at typical | at most 25 MHz | 21.74 to 21.91 MHz | | steps | core extracted |
 | trim_monotonic_mismatch, 8 bank samples at typical | at least 0 MHz | 13.03 to 13.15 MHz | | steps | core extracted |
-| drift, -40 C to 85 C after a 27 C trim | at most 60 MHz | 7.98 MHz | 9.20 MHz, slow_cold | drift | core extracted |
+| trimmed_accuracy, \|f - 6.000 GHz\| of the transistors at the code found on the model | at most 20 MHz | 2.16 MHz, code 27 | 6.37 MHz, fast_hot code 38 | model | core extracted |
+| model_agreement, \|model - transistors\| at eight codes | at most 5 MHz | 0.41 MHz | 1.03 MHz, slow_cold code 12 | model | model, and core extracted |
+| drift, -40 C to 85 C after a 27 C trim | at most 60 MHz | 7.98 MHz | 9.24 MHz, slow_cold | drift | core extracted |
 | startup, enable to 90 % of the swing | at most 50 ns | | 13.22 ns, slow_cold (its only corner) | startup | core extracted |
 | amplitude, codes 0 and 63 | at least 0.6 V | 0.991 V, 0.949 V | 0.742 V, slow_hot code 63 | lo | core extracted |
 | device_stress, codes 0 and 63 | at most 1.5 V | 1.247 V | 1.360 V, fast_cold code 63 | lo | core extracted |
@@ -56,6 +60,11 @@ Each figure below was made by the named bench in the sign-off run `make signoff`
 | mixer_drive, codes 0 and 63 | at least 0.5 V | 0.789 V, 0.815 V | 0.696 V, slow_hot code 0 | lo | core extracted |
 | phase_noise, Leeson estimate (stretch) | at most -108 dBc/Hz | -119.7 dBc/Hz | -117.6 dBc/Hz, slow_hot | pnoise | core extracted |
 | peak_ratio, code 32 (stretch) | 2.7 to 3.3 | 3.143 | 3.124 to 3.164 | tank | core extracted |
+| logic_bench, failed checks of the trim logic's bench | exactly 0 | 0 | its only corner | logic | RTL and model |
+| logic_reset, outputs unknown after reset | exactly 0 | 0 | its only corner | logic | RTL |
+| flow_setup, worst of the slow and fast corners, 5 % derate | at least 0 ns | 0.612 ns, slow | its only corner | flow | routed trim logic |
+| flow_hold, as above | at least 0 ns | 0.117 ns, fast | its only corner | flow | routed trim logic |
+| flow_violations, routing, antenna and DRC | exactly 0 | 0 | its only corner | flow | routed trim logic |
 | amplitude_code_extremes, codes 24 and 52 | at least 0.6 V | 0.941 V, 0.926 V | 0.755 V, slow_hot code 52 | swing_settled | core extracted |
 | device_stress_code_extremes, codes 24 and 52 | at most 1.5 V | 1.247 V | 1.361 V, fast_cold code 52 | swing_settled | core extracted |
 | device_gate_bulk, codes 0 and 63 | at most 1.65 V | 1.817 V | 2.076 V, fast_cold code 63 (pending) | lo | core extracted |
@@ -80,7 +89,7 @@ Each figure below was made by the named bench in the sign-off run `make signoff`
 | bias_tail_unit | 97 to 103 uA | 98.90 uA | 97.32 uA, slow_cold | bias | schematic |
 | bias_settle | at most 15 ns | 13.15 ns | 14.72 ns, slow_hot | bias | schematic |
 
-The stress rows read the largest |Vgs|, |Vgd| or |Vds| of every sg13_lv device. Junctions to the bulk are not in them. The gate-bulk peak (device_gate_bulk, against the thin oxide's 1.65 V) and the drain and source to bulk peaks (device_junction, against the 12 V junction breakdown) are figures of their own. The model, trimmed-accuracy, trim-logic and flow rows are not measured, since those parts are not built yet (signoff/pending).
+The stress rows read the largest |Vgs|, |Vgd| or |Vds| of every sg13_lv device. Junctions to the bulk are not in them. The gate-bulk peak (device_gate_bulk, against the thin oxide's 1.65 V) and the drain and source to bulk peaks (device_junction, against the 12 V junction breakdown) are figures of their own. The model bench (doc/model.md) fits the model at each corner, compares it with the transistors at eight other codes, runs the trim logic around it in Icarus and runs the transistors at the code that the search finds.
 
 ## Drawn core
 
@@ -109,6 +118,10 @@ The margins come from layout/rule_margins.py (`make layout-rules`), which `make 
 |---|---|---|
 | The bank's off-state bias pulled to vdd instead of vcm, in the schematic and the drawn bank | tests/faults/bank_pullup_to_vdd.patch | bank_stress (lo6g) |
 | The tie strips between the tail legs of lo_pair left out | tests/faults/pair_leg_ties_missing.patch | the kit's DRC of lo_pair (LU.b), and `make layout-rules` with lu_b_margin_um below zero (lo6g_core) |
+| The bank's spare tile given to bit 0, in the schematic and the drawn bank, so codes 1 and 2 have one capacitance | tests/faults/bank_bit0_two_units.patch | bank_step (lo6g), -0.026 to -0.029 fF at the five corners in the CI run |
+| The search keeps a bit at a count of exactly 3840 | tests/faults/trim_keeps_bit_at_target.patch | logic_bench (lo6g), 1 failed check (exact_target) in the CI run |
+
+Two faults are in circuits, one in the layout and one in the logic. The bank fault moves a figure of the model, since Cbank(code), which the model is fed with, gains no capacitance from code 1 to 2. In `signoff sim signoff/lo6g.toml steps --corner typical --samples 0` on a patched copy the steps bench's smallest step fell to -0.62 MHz (trim_monotonic). It is caught by the bank's AC bench, at about 20 s a corner, rather than by the steps bench at about 140 s.
 
 ## Set-up
 
@@ -129,6 +142,8 @@ CI runs `bash .ci/run`, which installs what it uses, runs `make test` and `make 
 | `make crossings` | the shorter block benches and the steps bench at four crossing corners | doc/crossings, with the core extracted, and the repairs of its first run's misses |
 | `make core-signoff` | signoff/lo6g_core.toml alone | build/signoff/lo6g_core |
 | `make layout-images` | the layout views | doc/layout |
+| `make views` | the LEFs of lo_pair and lo_trim_bank, checked against their schematics' ports | build/layout |
+| `make datasheet-plots` | the datasheet's plots from the last `make signoff` run folder | doc/datasheet |
 
 ## Tools
 
@@ -139,33 +154,39 @@ CI runs `bash .ci/run`, which installs what it uses, runs `make test` and `make 
 | xschem | netlists of the leaf schematics into build/xschem |
 | Magic 8.3 | the drawn core (layout/core.tcl), its GDS and its extraction |
 | KLayout's Python module in $PYTHON_EXE | the rule margins (layout/rule_margins.py) and the layout views |
-| Python 3 with numpy, pytest | the lo6g package (tank extraction, bank budget, stress measures, netlist reduction, the coupled-tank fit) and its tests |
+| Python 3 with numpy, pytest | the lo6g package (tank extraction, bank budget, stress measures, netlist reduction, the coupled-tank fit, the model, logic and flow benches) and its tests |
+| Icarus Verilog 13 | the trim logic's bench and reset test, and the search in the model bench |
+| OpenROAD flow scripts in $FLOW_HOME, with Yosys and OpenROAD | the trim logic from RTL to a routed layout, and its timing at the slow and fast corners (flow/README.md) |
+| matplotlib, installed by the plot targets | the sweep plot and the datasheet's plots |
 | GNU make, patch | the build and the planted faults |
 | signoff | the project's sign-off, which the project needs and does not contain. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending |
 
 ## CPU time
 
-The seconds below are those of each run in the CI run of `bash .ci/run` on a clean clone, from its deck to its log (for the steps bench, the CPU seconds that it records for its ngspice runs). Eight single-threaded runs shared eight cores, so they are close to, and somewhat above, CPU seconds. The whole CI run, tests, netlists, the drawn core, the planted faults and both sign-off runs included, took 22 minutes of wall time and 161 CPU minutes (9,552 s user and 104 s system, measured with /usr/bin/time around `.ci/run`). That is within the budget of about 200 CPU minutes, and a 2-core machine would need about 80 minutes. An earlier CI run of the same benches and run counts on another machine of the same kind took 111 CPU minutes, every bench about 1.45 times faster, so the figure depends on the machine by that much. lo6g_core, its faults included, takes under 1 minute.
+The seconds below are those of each run in the CI run of `bash .ci/run` on a clean clone, from its deck to its log (for the steps and model benches, the CPU seconds that they record for their ngspice runs). Eight single-threaded runs shared eight cores, so they are close to, and somewhat above, CPU seconds. The flow bench runs OpenROAD on up to four threads, and its figure is wall time. Outside CI the same flow took 152 CPU seconds for 98 s of wall time (flow/README.md). The whole CI run, tests, netlists, the drawn core, the planted faults and both sign-off runs included, took 22 minutes of wall time and 161 CPU minutes (9,561 s user and 114 s system, measured with /usr/bin/time around `.ci/run`), within the budget of about 200 CPU minutes, and a 2-core machine would need about 85 minutes. The machine's speed varies between runs. In the previous CI run, without the model, logic and flow benches, one lo run at typical took 197 to 229 s where it took 147 to 159 s here, and at that speed this sign-off would take about 215 CPU minutes, somewhat above the budget. lo6g_core, its faults included, takes under 1 minute.
 
 | Bench | Runs | One run at typical | All runs |
 |---|---|---|---|
-| lo, 44 ns at 2 ps from enable, then 10.5 ns at 0.8 ps from a kick | 15 | 197 to 229 s | 3,089 s |
-| steps, 64-code AC of the bank and four 8.5 ns kicked runs a corner, 8 mismatch samples | 13 | 175 s | 2,260 s |
-| prescaler, 200 output periods | 11 | 117 to 123 s | 1,324 s |
-| drift, six 10.5 ns runs | 3 | 256 s | 875 s |
-| swing_settled, 16 ns at 2 ps | 10 | 51 to 52 s | 509 s |
-| code_steps, 32 ns at 2 ps | 5 | 99 s | 493 s |
-| pnoise | 5 | 33 s | 196 s |
-| bank | 10 | 16 to 17 s | 155 s |
-| step_halving, fast_cold | 1 | | 144 s |
-| startup, slow_cold | 1 | | 119 s |
-| bank_ac, 64 AC points | 5 | 27 s | 126 s |
-| buffer | 11 | 4 to 5 s | 47 s |
-| tank, two AC sweeps | 5 | 5 s | 24 s |
-| bias | 5 | 2 s | 8 s |
-| Total of the benches | 100 | | 9,370 s, 156 minutes |
+| lo, 44 ns at 2 ps from enable, then 10.5 ns at 0.8 ps from a kick | 15 | 147 to 159 s | 2,359 s |
+| model, bank AC, tank AC and fifteen 7.5 ns kicked runs a corner, and the search in Icarus | 5 | 421 s | 2,095 s |
+| steps, 64-code AC of the bank and four 7.5 ns kicked runs a corner, 8 mismatch samples | 13 | 139 s | 1,826 s |
+| prescaler, 200 output periods | 11 | 99 to 100 s | 1,079 s |
+| drift, six 7.5 ns runs | 3 | 155 s | 458 s |
+| swing_settled, 16 ns at 2 ps | 10 | 38 s | 389 s |
+| code_steps, 32 ns at 2 ps | 5 | 74 s | 377 s |
+| pnoise | 5 | 30 s | 155 s |
+| bank | 10 | 12 to 13 s | 122 s |
+| step_halving, fast_cold | 1 | | 109 s |
+| flow, the trim logic through the OpenROAD flow, wall time | 1 | | 105 s |
+| bank_ac, 64 AC points | 5 | 19 s | 92 s |
+| startup, slow_cold | 1 | | 81 s |
+| buffer | 11 | 3 to 4 s | 39 s |
+| tank, two AC sweeps | 5 | 4 s | 19 s |
+| logic, the trim logic's bench at five corners' parameters and its reset test | 1 | | 7 s |
+| bias | 5 | 2 s | 6 s |
+| Total of the benches | 107 | | 9,318 s, 155 minutes |
 
-The planted fault of lo6g took 44 s of wall time on top.
+The three planted faults of lo6g took 68 s of wall time on top.
 
 ## Repository
 
@@ -174,8 +195,11 @@ The planted fault of lo6g took 44 s of wall time on top.
 | xschem | leaf schematics (lo_trim_bank.sch is written by make_trim_bank.py) |
 | spice | the levels above the leaves and the transformer model |
 | layout | the Magic script of the drawn core, its extraction set-up, the rule margins and the layout views |
-| benches | ngspice decks and the mixer model |
-| python/lo6g | tank extraction, bank budget, stress measures, netlist reduction, the coupled-tank fit and the steps bench |
+| benches | ngspice decks, the mixer model, and the trim logic's Icarus testbenches |
+| python/lo6g | tank extraction, bank budget, stress measures, netlist reduction, the coupled-tank fit, the steps, model, logic and flow benches, and the datasheet's plots |
+| rtl | the trim logic |
+| model | the real-number model of the oscillator |
+| flow | the OpenROAD flow's configuration and constraints for the trim logic |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | pytest cases, tests/cases, tests/faults |
-| doc | block notes, the drawn core, the design review, the design failure notes, the 64-code sweeps (doc/sweeps) and the crossing runs (doc/crossings) |
+| doc | the datasheet and its plots (doc/datasheet), block notes, the model and the trim logic, the drawn core, the design review, the design failure notes, the 64-code sweeps (doc/sweeps) and the crossing runs (doc/crossings) |

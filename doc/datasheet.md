@@ -66,7 +66,7 @@ The corners are typical (tt, 1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_
 
 ## Electrical characteristics
 
-Each figure comes from the sign-off run `make signoff` of the CI run of `bash .ci/run` on a clean clone (signoff/lo6g.toml), and Min and Max are taken over the five corners unless the conditions say otherwise. Source says what was simulated. Extracted means lo_pair and lo_trim_bank from their layouts with the rest as schematics, bank means the extracted bank alone, model means lo6g_model fitted at the same corner, and RTL means lo6g_trim in Icarus.
+Each figure comes from the sign-off run `make signoff` of the CI run of `bash .ci/run` on a clean clone (signoff/lo6g.toml), and Min and Max are taken over the five corners unless the conditions say otherwise. Source says what was simulated. Extracted means lo_pair and lo_trim_bank from their layouts with the rest as schematics, bank means the extracted bank alone, model means lo6g_model fitted at the same corner, RTL means lo6g_trim in Icarus, and routed logic means lo6g_trim after the OpenROAD flow.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Each figure comes from the sign-off run `make signoff` of the CI run of `bash .c
 | Frequency after one search | code found on the model, transistors at that code | 5.9961 | 5.9978 | 6.0064 | GHz | | model | extracted |
 | \|f - 6.000 GHz\| after one search | as above | 1.19 | 2.16 | 6.37 | MHz | at most 20 | model | extracted |
 | Model against transistors | largest of codes 4, 12, 20, 28, 35, 43, 51 and 59 | 0.16 | 0.41 | 1.03 | MHz | at most 5 | model | model and extracted |
-| Drift after a 27 C trim | -40 C to 85 C, typical, slow_cold and fast_cold | 6.85 | 7.98 | 9.20 | MHz | at most 60 | drift | extracted |
+| Drift after a 27 C trim | -40 C to 85 C, typical, slow_cold and fast_cold | 6.86 | 7.98 | 9.24 | MHz | at most 60 | drift | extracted |
 | Start-up to 90 % of the swing | slow_cold, code 63, from enable | | | 13.22 | ns | at most 50 | startup | extracted |
 | Differential tank swing, peak | codes 0, 24, 52 and 63 | 0.742 | 0.926 to 0.991 | 1.223 | V | at least 0.6 | lo, swing_settled | extracted |
 | Swing change between two windows | codes 0, 32 and 63 | | 0.02 to 0.08 | 0.41 | % | at most 1 | lo | extracted |
@@ -105,6 +105,10 @@ Each figure comes from the sign-off run `make signoff` of the CI run of `bash .c
 | Bias settling after enable | to 1 % of vbt | 11.74 | 13.14 | 14.72 | ns | at most 15 | bias | schematic |
 | Trim logic failed checks | Icarus bench around the model | | 0 | | | exactly 0 | logic | RTL and model |
 | Trim logic outputs unknown after reset | Icarus | | 0 | | | exactly 0 | logic | RTL |
+| Trim logic setup slack | routed, slow and fast Liberty, 5 % derate | 0.612 | | 1.431 | ns | at least 0 | flow | routed logic |
+| Trim logic hold slack | as above | 0.117 | | 0.278 | ns | at least 0 | flow | routed logic |
+| Trim logic routing, antenna and DRC violations | routed | | 0 | | | exactly 0 | flow | routed logic |
+| Trim logic size | routed, fillers left out | | 1,053 cells, 14,334 um² | | | | flow | routed logic |
 
 The three rows marked not met stand on signoff/pending after three recorded attempts each (doc/failures/gate_bulk.md and plate_excursion.md). They are the project's own rows on the oxide's gate-bulk rating and on the excursion while the code steps, not rows of the specification.
 

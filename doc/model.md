@@ -48,7 +48,7 @@ Each oscillator run is lo6g less the prescaler after its first stage, kicked nea
 
 ## Results
 
-From the five-corner run of the model bench, `signoff sim signoff/lo6g.toml model --corner typical,slow_cold,slow_hot,fast_cold,fast_hot`, with the core extracted.
+From the model bench in the sign-off run `make signoff` of the CI run of `bash .ci/run` on a clean clone, with the core extracted. A run of `signoff sim signoff/lo6g.toml model` at the five corners before it gave the same figures to the last digit.
 
 | Corner | error_mhz | at code | Code found | f at that code | trim_error_mhz | Search cycles |
 |---|---|---|---|---|---|---|
@@ -68,4 +68,4 @@ The search cycles are counted from the start pulse of the model bench's testbenc
 | fast_cold | 245.4 fF | -69.6 fF | 6.45 fF/mA | 1.83 fF/V | 0.017 fF/K | 0.11 MHz |
 | fast_hot | 213.4 fF | -32.9 fF | 3.57 fF/mA | 0.20 fF/V | 0.026 fF/K | 0.11 MHz |
 
-The model's error is largest at code 12 on the slow corners, where the swing falls fastest with the code. The trimmed error stays within the half step (about 9 MHz) and the one count (1.6 MHz) of the budget. Each corner takes 15 oscillator runs and about 460 CPU seconds.
+The model's error is largest at code 12 on the slow corners, where the swing falls fastest with the code. The trimmed error stays within the half step (about 9 MHz) and the one count (1.6 MHz) of the budget. Each corner takes 15 oscillator runs, 421 CPU seconds at typical in that run.
