@@ -68,4 +68,6 @@ The search cycles are counted from the start pulse of the model bench's testbenc
 | fast_cold | 245.4 fF | -69.6 fF | 6.45 fF/mA | 1.83 fF/V | 0.017 fF/K | 0.11 MHz |
 | fast_hot | 213.4 fF | -32.9 fF | 3.57 fF/mA | 0.20 fF/V | 0.026 fF/K | 0.11 MHz |
 
+kv and kt are each fitted from one run at code 32, and the agreement row judges the model only at the corner's own supply and temperature, so the supply and temperature terms are not checked against further transistor runs. The drift bench measures the transistors' own drift from -40 C to 85 C.
+
 The model's error is largest at code 12 on the slow corners, where the swing falls fastest with the code. The trimmed error stays within the half step (about 9 MHz) and the one count (1.6 MHz) of the budget. Each corner takes 15 oscillator runs, 421 CPU seconds at typical in that run.

@@ -106,3 +106,7 @@ As run by `python3 -m lo6g.logic`, all five corners and the reset test take abou
 | unknown_outputs | 0 |
 
 The planted fault tests/faults/trim_keeps_bit_at_target.patch keeps a bit at a count of exactly 3840. With it the bench reports 1 failure, in exact_target, whose second trial becomes 48.
+
+## Not shown by the bench
+
+The bench is a zero-delay RTL simulation, so it cannot see faults of the crossing itself. A synchroniser with one stage left out, an acknowledge that no longer waits for the window to close, or a div_clk-domain reset that never releases without div_clk were each tried on a copy of the RTL and passed the bench. No run here checks the two-flop synchronisers or the handshake's order beyond the flow's timing of the crossing (flow/README.md), and no gate-level simulation of the routed logic is run.
