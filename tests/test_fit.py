@@ -163,6 +163,13 @@ def test_parameters_round_trip(tmp_path):
     assert again.conditions is None
 
 
+def test_parameters_with_a_comment(tmp_path):
+    model = true_model()
+    model.write(tmp_path / "model.txt", "written at typical")
+    assert (tmp_path / "model.txt").read_text().startswith("# written at typical\nlp_h ")
+    assert np.allclose(Model.read(tmp_path / "model.txt").frequencies(), model.frequencies(), rtol=1e-9)
+
+
 def test_conditions_round_trip(tmp_path):
     model = true_model(3e-12, kv=-8e-15, kt=0.05e-15)
     model.conditions = (1.32, -40.0)

@@ -112,9 +112,10 @@ class Model:
         if "kt" not in self.fitted and not math.isclose(temperature, self.temperature_range[0], abs_tol=1e-6):
             raise FitError(f"the model was fitted at {self.temperature_range[0]:g} C alone, not at {temperature:g} C")
 
-    def write(self, path):
-        """The parameters as plain text, one name and value a line, in SI units."""
-        lines = [f"lp_h {self.lp:.9e}", f"ls_h {self.ls:.9e}", f"km {self.km:.9e}", f"cp_f {self.cp:.9e}",
+    def write(self, path, comment=None):
+        """The parameters as plain text, one name and value a line, in SI units, after an optional comment line."""
+        lines = [f"# {comment}"] if comment else []
+        lines += [f"lp_h {self.lp:.9e}", f"ls_h {self.ls:.9e}", f"km {self.km:.9e}", f"cp_f {self.cp:.9e}",
                  f"cs0_f {self.cs0:.9e}", f"ki_f_per_a {self.ki:.9e}", f"kv_f_per_v {self.kv:.9e}",
                  f"kt_f_per_k {self.kt:.9e}", f"vdd_v {self.vdd_range[0]:.6g} {self.vdd_range[1]:.6g}",
                  f"temperature_c {self.temperature_range[0]:.6g} {self.temperature_range[1]:.6g}",

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lo6g import fit, steps, tank
+from lo6g import fit, steps
 from lo6g.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -102,22 +102,12 @@ def search(parameters, folder, vdd, temperature, sources=SOURCES):
 
 def measure(header, netlist, folder, tank_deck, xfmr, bank_deck=BENCHES / "steps_bank.spice",
             oscillator_deck=BENCHES / "steps_tran.spice", sources=SOURCES):
-    for path in (header, netlist, tank_deck, xfmr, bank_deck, oscillator_deck):
-        if not Path(path).is_file():
-            raise ModelError(f"no file {path}")
-    header_text = Path(header).read_text()
-    vdd, temperature = steps.conditions(header_text)
+    start = steps.corner(header, netlist, folder, tank_deck, xfmr, bank_deck, oscillator_deck)
+    header_text, vdd, temperature, folder = start.header_text, start.vdd, start.temperature, start.folder
     second_vdd, second_temperature = second_conditions(vdd, temperature)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    clock = steps._Clock(folder / "cpu_seconds.txt")
 
     def oscillator(name, code, text=header_text):
-        return clock(name, steps.oscillator, text, netlist, folder / name, code, oscillator_deck)
-
-    cbank = clock("bank", steps.bank_capacitance, header_text, netlist, folder / "bank", bank_deck)
-    peaks = clock("tank", tank.measure, header, netlist, tank_deck, folder / "tank", xfmr, folder / "xfmr")
-    lp, ls, km = peaks["lp_nh"] * 1e-9, peaks["ls_nh"] * 1e-9, peaks["km"]
+        return start.clock(name, steps.oscillator, text, netlist, folder / name, code, oscillator_deck)
 
     # fit runs: the corner's own conditions, then a second supply and a second temperature
     runs = [fit.Run(code, oscillator(f"fit_{code:02d}", code).frequency, vdd, temperature) for code in FIT_CODES]
@@ -129,17 +119,16 @@ def measure(header, netlist, folder, tank_deck, xfmr, bank_deck=BENCHES / "steps
                         vdd, second_temperature))
     fit.write_runs(runs, folder / "runs.txt")
 
-    itail = np.array([steps.tail_current(code) for code in range(fit.CODES)])
-    result = fit.fit(lp, ls, km, cbank, itail, runs)
+    result = fit.fit(*start.windings, start.cbank, start.itail, runs)
     result.model.conditions = (vdd, temperature)
     parameters = folder / "model.txt"
-    result.model.write(parameters)
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    parameters.write_text(f"# lo6g_model parameters at {corner}, written by python -m lo6g.model\n"
-                          + parameters.read_text())
+    result.model.write(parameters, f"lo6g_model parameters at {corner}, written by python -m lo6g.model")
 
     # search on the model, in Icarus, at the corner's own conditions
     model_hz, found = search(parameters, folder / "search", vdd, temperature, sources)
+    if found["error"]:
+        raise ModelError(f"the search ended with error set at code {found['code']}")
 
     # transistors at the agreement codes and at the code found
     transistors = {code: oscillator(f"agreement_{code:02d}", code).frequency for code in AGREEMENT_CODES}
@@ -149,8 +138,6 @@ def measure(header, netlist, folder, tank_deck, xfmr, bank_deck=BENCHES / "steps
     trimmed = transistors.get(found["code"])
     if trimmed is None:
         trimmed = oscillator(f"trimmed_{found['code']:02d}", found["code"]).frequency
-    if found["error"]:
-        raise ModelError(f"the search ended with error set at code {found['code']}")
     worst = max(errors, key=lambda code: abs(errors[code]))
 
     return {

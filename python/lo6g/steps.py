@@ -173,7 +173,7 @@ def oscillator(header_text, netlist, folder, code, deck=BENCHES / "steps_tran.sp
 
 # Bench
 
-class _Clock:
+class Clock:
     """CPU seconds of each simulation, from the children's usage around it."""
 
     def __init__(self, path):
@@ -189,8 +189,26 @@ class _Clock:
         return result
 
 
-def measure(header, netlist, folder, tank_deck, xfmr, bank_deck=BENCHES / "steps_bank.spice",
-            oscillator_deck=BENCHES / "steps_tran.spice", codes=FIT_CODES):
+@dataclass
+class Corner:
+    """What every fit of one corner starts from: its header and conditions, the bank and the tank."""
+    header_text: str
+    vdd: float
+    temperature: float
+    folder: Path
+    clock: Clock
+    cbank: np.ndarray
+    peaks: dict
+    itail: np.ndarray
+
+    @property
+    def windings(self):
+        """Lp, Ls and km in H, H and 1."""
+        return self.peaks["lp_nh"] * 1e-9, self.peaks["ls_nh"] * 1e-9, self.peaks["km"]
+
+
+def corner(header, netlist, folder, tank_deck, xfmr, bank_deck, oscillator_deck):
+    """Check the inputs, read the corner's conditions and run the bank's and the tank's AC sweeps."""
     for path in (header, netlist, tank_deck, xfmr, bank_deck, oscillator_deck):
         if not Path(path).is_file():
             raise StepsError(f"no file {path}")
@@ -198,23 +216,30 @@ def measure(header, netlist, folder, tank_deck, xfmr, bank_deck=BENCHES / "steps
     vdd, temperature = conditions(header_text)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    clock = _Clock(folder / "cpu_seconds.txt")
+    clock = Clock(folder / "cpu_seconds.txt")
 
     cbank = clock("bank", bank_capacitance, header_text, netlist, folder / "bank", bank_deck)
     peaks = clock("tank", tank.measure, header, netlist, tank_deck, folder / "tank", xfmr, folder / "xfmr")
-    lp, ls, km = peaks["lp_nh"] * 1e-9, peaks["ls_nh"] * 1e-9, peaks["km"]
-    cp, _ = fit.primary_from_peaks(lp, ls, km, peaks["f1_ghz"] * 1e9, peaks["f2_ghz"] * 1e9)
+    itail = np.array([tail_current(code) for code in range(fit.CODES)])
+    return Corner(header_text, vdd, temperature, folder, clock, cbank, peaks, itail)
+
+
+def measure(header, netlist, folder, tank_deck, xfmr, bank_deck=BENCHES / "steps_bank.spice",
+            oscillator_deck=BENCHES / "steps_tran.spice", codes=FIT_CODES):
+    start = corner(header, netlist, folder, tank_deck, xfmr, bank_deck, oscillator_deck)
+    vdd, temperature, folder = start.vdd, start.temperature, start.folder
+    lp, ls, km = start.windings
+    cp, _ = fit.primary_from_peaks(lp, ls, km, start.peaks["f1_ghz"] * 1e9, start.peaks["f2_ghz"] * 1e9)
 
     runs, settle = [], []
     for code in codes:
-        reading = clock(f"code_{code:02d}", oscillator, header_text, netlist, folder / f"code_{code:02d}", code,
-                        oscillator_deck)
+        reading = start.clock(f"code_{code:02d}", oscillator, start.header_text, netlist, folder / f"code_{code:02d}",
+                              code, oscillator_deck)
         runs.append(fit.Run(code, reading.frequency, vdd, temperature))
         settle.append(reading.settle_pct)
     fit.write_runs(runs, folder / "runs.txt")
 
-    itail = np.array([tail_current(code) for code in range(fit.CODES)])
-    result = fit.fit(lp, ls, km, cbank, itail, runs, cp=cp)
+    result = fit.fit(lp, ls, km, start.cbank, start.itail, runs, cp=cp)
     result.model.write(folder / "model.txt")
     step = fit.steps(result.model.frequencies(vdd, temperature))
 
