@@ -163,7 +163,7 @@ CI runs `bash .ci/run`, which installs what it uses, runs `make test` and `make 
 
 ## CPU time
 
-The seconds below are those of each run in the CI run of `bash .ci/run` on a clean clone, from its deck to its log (for the steps and model benches, the CPU seconds that they record for their ngspice runs). Eight single-threaded runs shared eight cores, so they are close to, and somewhat above, CPU seconds. The flow bench runs OpenROAD on up to four threads, and its figure is wall time. Outside CI the same flow took 152 CPU seconds for 98 s of wall time (flow/README.md). The whole CI run, tests, netlists, the drawn core, the planted faults and both sign-off runs included, took 22 minutes of wall time and 161 CPU minutes (9,561 s user and 114 s system, measured with /usr/bin/time around `.ci/run`), within the budget of about 200 CPU minutes, and a 2-core machine would need about 85 minutes. The machine's speed varies between runs. In the previous CI run, without the model, logic and flow benches, one lo run at typical took 197 to 229 s where it took 147 to 159 s here, and at that speed this sign-off would take about 215 CPU minutes, somewhat above the budget. lo6g_core, its faults included, takes under 1 minute.
+The seconds below are those of each run in the CI run of `bash .ci/run` on a clean clone, from its deck to its log (for the steps and model benches, the CPU seconds that they record for their ngspice runs). Eight single-threaded runs shared eight cores, so they are close to, and somewhat above, CPU seconds. The flow bench runs OpenROAD on up to four threads, and its figure is wall time. Outside CI the same flow took 152 CPU seconds for 98 s of wall time (flow/README.md). The whole CI run, tests, netlists, the drawn core, the planted faults and both sign-off runs included, took 22 minutes of wall time and 161 CPU minutes (9,561 s user and 114 s system, measured with /usr/bin/time around `.ci/run`), within the budget of about 200 CPU minutes, and a 2-core machine would need about 85 minutes. A second CI run, after the model and steps benches came to share their set-up, gave every figure the same to the last digit and took 24 minutes of wall time and 171 CPU minutes (10,143 s user and 120 s system). The machine's speed varies between runs. In the previous CI run, without the model, logic and flow benches, one lo run at typical took 197 to 229 s where it took 147 to 159 s here, and at that speed this sign-off would take about 215 CPU minutes, somewhat above the budget. lo6g_core, its faults included, takes under 1 minute.
 
 | Bench | Runs | One run at typical | All runs |
 |---|---|---|---|
