@@ -64,7 +64,7 @@ signoff: setup all
 JOBS ?= 4
 ALL_CODES := $(shell seq -s, 0 63)
 .PHONY: sweeps crossings
-sweeps: setup all layout reduced
+sweeps: setup all layout reduced wiring
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	-signoff sim signoff/lo6g.toml swing_settled --corner slow_hot,fast_cold --at code=$(ALL_CODES) \
 		-j $(JOBS) --out $(BUILD)/sweeps/swing > $(BUILD)/sweeps.log 2>&1
@@ -73,7 +73,7 @@ sweeps: setup all layout reduced
 		--table doc/sweeps/swing_stress.md --plot doc/sweeps/swing_stress.png
 
 CROSSINGS := slow_cold_high,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives
-crossings: setup all layout reduced
+crossings: setup all layout reduced wiring
 	-signoff sim doc/crossings/core.toml bias bank_ac bank swing_settled buffer prescaler --corner $(CROSSINGS) \
 		-j $(JOBS) --out $(BUILD)/crossings/core > $(BUILD)/crossings_core.log 2>&1
 	{ echo 'Written by make crossings from signoff sim doc/crossings/core.toml, extracted pair and bank.'; echo; \
@@ -93,3 +93,13 @@ datasheet-plots: setup $(BUILD)/layout/lo_pair.gds $(BUILD)/layout/lo_trim_bank.
 		--layout $(BUILD)/layout --out doc/datasheet
 
 include layout/layout.mk
+
+# The band's worst corners with the wiring inductance doubled, in case the estimate is off by two;
+# recorded in doc/inductance_doubled.md, misses too
+.PHONY: inductance-doubled
+inductance-doubled: setup all layout reduced wiring
+	-signoff sim signoff/lo6g.toml lo steps --corner slow_hot,fast_cold --samples 0 --at wiring_scale=2 \
+		-j $(JOBS) --out $(BUILD)/inductance_doubled > $(BUILD)/inductance_doubled.log 2>&1
+	{ echo 'Written by make inductance-doubled from signoff sim signoff/lo6g.toml lo steps with wiring_scale=2,'; \
+	  echo 'extracted pair and bank, the estimated wiring inductance of both feeds doubled.'; echo; \
+	  cat $(BUILD)/inductance_doubled/spec/table.md; } > doc/inductance_doubled.md

@@ -33,7 +33,8 @@ print div_ratio
 alterparam enabled_at_start=1
 alterparam kick=14m
 reset
-tran 0.8p 10.5n 0 0.8p
+* 11 ns, so that 20 cycles from 6.5 ns fit down to 4.7 GHz; 10.5 ns left 5.2 GHz at the edge
+tran 0.8p 11n 0 0.8p
 let difference = v(xdut.dp) - v(xdut.dn)
 meas tran cycle_start when difference=0 rise=1 from=6.5n
 meas tran cycle_stop when difference=0 rise=21 from=6.5n

@@ -10,6 +10,8 @@
 
 .control
 .include ../build/stress/lo6g_settled_save.spice
+* the windings' ends, which the feed's series inductance sets apart from the pair's drains
+save v(xdut.dp) v(xdut.dn)
 run
 .include ../build/stress/lo6g_settled.spice
 let difference = v(xdut.dp) - v(xdut.dn)

@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 layout: $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds) $(LAYOUT_BUILD)/lo_bank_unit.spice
 
 # Magic ends a batch script at its first Tcl error and still exits 0, so the log is read.
-$(LAYOUT_BUILD)/magic/drawn: layout/core.tcl
+$(LAYOUT_BUILD)/magic/drawn: layout/core.tcl layout/bank.tcl layout/pair.tcl
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && $(MAGIC) $(CURDIR)/layout/core.tcl < /dev/null > core.log 2>&1
 	@! grep -E '^Error|error while' $(@D)/core.log || { echo "Magic failed, see $(@D)/core.log"; exit 1; }
@@ -48,8 +48,9 @@ $(LAYOUT_BUILD)/lo_bank_unit.spice: $(BUILD)/xschem/lo_trim_bank.spice
 	  echo ".ends"; } > $@
 	@test $$(grep -c '^X' $@) -eq 5 || { echo "no unit 0_0 in $<"; rm -f $@; exit 1; }
 
-# Magic's netlists of the drawn core, then with parallel fingers merged and all-vss dummies
-# dropped, every capacitor kept; per-finger devices made each run about ten times slower
+# Magic's netlists of the drawn core, then with parallel fingers merged, resistor segments
+# joined and all-vss dummies dropped, every capacitor kept; per-finger devices made each run
+# about ten times slower
 EXTRACTED := $(BUILD)/extracted
 REDUCED := $(BUILD)/reduced
 $(EXTRACTED)/extracted.stamp: $(BUILD)/xschem/lo_pair.spice $(BUILD)/xschem/lo_trim_bank.spice \
@@ -63,15 +64,15 @@ reduced: $(REDUCED)/lo_pair.spice $(REDUCED)/lo_trim_bank.spice
 
 # lo6g_core's LVS reads the netlists of lo_pair and lo_trim_bank and the GDS of both
 .PHONY: core-signoff
-core-signoff: netlists layout reduced
+core-signoff: netlists layout reduced wiring
 	signoff run signoff/lo6g_core.toml -j 2
 signoff: layout reduced
 
-# the project's own LU.b and wide-metal measures on the drawn core; a negative margin fails
+# the project's own LU.b, wide-metal and electromigration measures on the drawn core; a negative margin fails
 .PHONY: layout-rules
-layout-rules: $(LAYOUT_BUILD)/lo_pair.gds $(LAYOUT_BUILD)/lo_trim_bank.gds
+layout-rules: $(LAYOUT_BUILD)/lo_pair.gds $(LAYOUT_BUILD)/lo_trim_bank.gds layout/currents.toml
 	@for cell in lo_pair lo_trim_bank; do \
-		$(PYTHON_EXE) layout/rule_margins.py $(LAYOUT_BUILD)/$$cell.gds > $(LAYOUT_BUILD)/$$cell.margins || exit 1; \
+		$(PYTHON_EXE) layout/rule_margins.py $(LAYOUT_BUILD)/$$cell.gds --currents layout/currents.toml > $(LAYOUT_BUILD)/$$cell.margins || exit 1; \
 		sed "s/^/$$cell: /" $(LAYOUT_BUILD)/$$cell.margins; \
 		awk -v cell=$$cell '$$3 < 0 {print cell ": " $$1 " below zero"; bad = 1} END {exit bad}' \
 			$(LAYOUT_BUILD)/$$cell.margins || exit 1; \
@@ -85,3 +86,23 @@ layout-images: $(LAYOUT_IMAGES)
 doc/layout/%.png: $(LAYOUT_BUILD)/%.gds layout/snapshots.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/snapshots.py $< $@
+
+# Series inductance and resistance a side of the bank's and the pair's wiring, estimated from
+# the drawn geometry by partial inductances, since no extraction here sees inductance. lo_core
+# and the steps bench's bank read the parameter files.
+WIRING := $(BUILD)/wiring
+$(WIRING)/bank_feed.spice: $(LAYOUT_BUILD)/lo_trim_bank.gds python/lo6g/inductance.py
+	@mkdir -p $(@D)
+	PYTHONPATH=python python3 -m lo6g.inductance $< --cell lo_trim_bank --pins gp,gn \
+		--layers TopMetal2,TopMetal1 --vias TopVia2 --tap MIM.drawing --tap-area-max 20 \
+		--param $@ --prefix bank_feed > $(WIRING)/bank_feed.txt
+	cat $(WIRING)/bank_feed.txt
+$(WIRING)/pair_feed.spice: $(LAYOUT_BUILD)/lo_pair.gds python/lo6g/inductance.py
+	@mkdir -p $(@D)
+	PYTHONPATH=python python3 -m lo6g.inductance $< --cell lo_pair --pins dp,dn \
+		--layers Metal1,Metal2,Metal3,Metal4 --vias Via1,Via2,Via3 --tap Cont.drawing --mesh-um 0.5 \
+		--param $@ --prefix pair_feed > $(WIRING)/pair_feed.txt
+	cat $(WIRING)/pair_feed.txt
+.PHONY: wiring
+wiring: $(WIRING)/bank_feed.spice $(WIRING)/pair_feed.spice
+signoff: wiring

@@ -79,6 +79,36 @@ def test_command_line(tmp_path, capsys):
     source = tmp_path / "cell.spice"
     source.write_text(SWITCH)
     assert reduce.main([str(source), "--output", str(tmp_path / "out" / "cell.spice")]) == 0
-    assert "3 dummies dropped, 2 fingers merged" in capsys.readouterr().out
+    assert "3 dummies dropped, 2 fingers and resistor segments merged" in capsys.readouterr().out
     assert (tmp_path / "out" / "cell.spice").read_text().startswith("* written by python/lo6g/reduce.py")
     assert reduce.main([str(tmp_path / "missing.spice"), "--output", str(tmp_path / "x.spice")]) == 1
+
+
+CHAINS = """.subckt chains plate bias vss
+X0 plate joint_a vss rhigh l=13.33u w=0.5u
+X1 joint_a joint_b vss rhigh l=13.33u w=0.5u
+X2 joint_b bias vss rhigh l=13.33u w=0.5u
+X3 vss dummy_a vss rhigh l=13.33u w=0.5u
+X4 dummy_a dummy_b vss rhigh l=13.33u w=0.5u
+X5 dummy_b vss vss rhigh l=13.33u w=0.5u
+C0 joint_a vss 1e-16
+C1 dummy_a plate 2e-17
+C2 dummy_b vss 3e-17
+.ends
+"""
+
+
+def test_resistor_chains():
+    text, dropped, merged = reduce.reduce_netlist(CHAINS)
+    kept = devices(text)
+    # plate to bias: one resistor of the summed length
+    assert kept["X0"][1:5] == ["plate", "bias", "vss", "rhigh"] and "l=39.99u" in kept["X0"]
+    assert not {"X1", "X2", "X4", "X5"} & set(kept)
+    # a joint a third along counts 4/9 at the plate and 1/9 at the bias
+    assert reduce.value(kept["C0_plate_vss"][3]) == pytest.approx(1e-16 * 4 / 9)
+    assert reduce.value(kept["C0_bias_vss"][3]) == pytest.approx(1e-16 / 9)
+    # vss to vss: dropped as a dummy, its joints' capacitors whole on vss
+    assert "X3" not in kept and kept["C1_vss_plate"][1:3] == ["vss", "plate"]
+    assert reduce.value(kept["C1_vss_plate"][3]) == pytest.approx(2e-17)
+    assert not [name for name in kept if name.startswith("C2")]
+    assert dropped == 1 and merged == 4

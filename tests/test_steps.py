@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lo6g import steps
+from lo6g import fit, steps
 from lo6g.spice import SpiceError
 from lo6g.steps import StepsError
 
@@ -91,19 +91,42 @@ def write_bank(path, rows):
     return path
 
 
-def bank_rows(capacitance, frequency=6e9):
-    return [(frequency, 1e-6, 2 * math.pi * frequency * value) for value in capacitance]
+def bank_rows(capacitance, band=steps.BANK_BAND_HZ, inductance=0.0):
+    """Rows of the bank file for a bank of the given capacitance behind a series inductance."""
+    rows = []
+    for value in capacitance:
+        for frequency in band:
+            omega = 2 * math.pi * frequency
+            rows.append((frequency, 1e-6, omega * value / (1 - omega ** 2 * inductance * value)))
+    return rows
 
 
 def test_bank_read(tmp_path):
     capacitance = 400e-15 + 4e-15 * np.arange(64)
     found = steps.read_bank(write_bank(tmp_path / "bank.dat", bank_rows(capacitance)))
-    assert found == pytest.approx(capacitance, rel=1e-8)
+    assert found.shape == (64, 3)
+    assert found == pytest.approx(np.column_stack([capacitance] * 3), rel=1e-8)
+
+
+def test_bank_seen_through_inductance(tmp_path):
+    # 400 fF to 652 fF behind 40 pH, read at the band's ends, then seen at 6.2 GHz
+    capacitance, inductance = 400e-15 + 4e-15 * np.arange(64), 40e-12
+    bank = steps.read_bank(write_bank(tmp_path / "bank.dat", bank_rows(capacitance, inductance=inductance)))
+    omega = 2 * math.pi * 6.2e9
+    exact = capacitance / (1 - omega ** 2 * inductance * capacitance)
+    assert steps.bank_seen(bank, 6.2e9) == pytest.approx(exact, rel=1e-9)
+    assert steps.bank_seen(bank, np.full(64, 6.2e9)) == pytest.approx(exact, rel=1e-9)
+
+
+def test_bank_seen_resonance(tmp_path):
+    bank = steps.read_bank(write_bank(tmp_path / "bank.dat", bank_rows(np.full(64, 400e-15), inductance=0.5e-9)))
+    with pytest.raises(StepsError, match="resonates"):
+        steps.bank_seen(bank, 12e9)
 
 
 @pytest.mark.parametrize("rows, message", [
-    (bank_rows(400e-15 + 4e-15 * np.arange(63)), "holds 63 rows"),
-    (bank_rows(400e-15 + 4e-15 * np.arange(64), frequency=5e9), "not taken at 6e"),
+    (bank_rows(400e-15 + 4e-15 * np.arange(63)), "holds 189 rows"),
+    (bank_rows(400e-15 + 4e-15 * np.arange(64), band=(5e9, 6e9, 7e9)), "not taken at 5.4e"),
     (bank_rows(-4e-15 * np.arange(64)), "not capacitive"),
     ([row[:2] for row in bank_rows(400e-15 + 4e-15 * np.arange(64))], "every row"),
 ])
@@ -121,7 +144,8 @@ def test_missing_bank(tmp_path):
 
 def test_bank_stand_in(tmp_path):
     found = steps.bank_capacitance(HEADER, NO_CELLS, tmp_path, CASES / "bank_stand_in.spice")
-    assert found == pytest.approx(100e-15 + 4e-15 * np.arange(64), rel=1e-6)
+    expected = 100e-15 + 4e-15 * np.arange(64)
+    assert found == pytest.approx(np.column_stack([expected] * 3), rel=1e-6)
 
 
 @pytest.mark.parametrize("code", [0, 2])
@@ -169,3 +193,29 @@ def test_swing_settled_only_in_the_longer_run(tmp_path):
     reading = steps.oscillator(HEADER, NO_CELLS, tmp_path, 0, CASES / "lc_slow_start.spice")
     assert reading.settle_pct <= steps.SETTLE_LIMIT_PCT
     assert reading.start > steps.STOP_S
+
+
+def test_fit_seen_through_a_series_inductance():
+    # an ideal coupled tank whose bank of 397 fF to 652 fF sits behind 40 pH of loop
+    from lo6g.fit import Model, Run
+
+    codes, loop = np.arange(64), 40e-12
+    bank = 397e-15 + 4.05e-15 * codes
+    itail = 100e-6 * (22 + codes / 4)
+    truth = []
+    for code in codes:
+        frequency = 6e9
+        for _ in range(50):
+            seen = bank[code] / (1 - (2 * math.pi * frequency) ** 2 * loop * bank[code])
+            model = Model(1.25e-9, 1.07e-9, 0.72, 141e-15, 60e-15, 3e-12, 0.0, 0.0, np.full(64, seen), itail,
+                          (1.08, 1.32), (-40, 85))
+            frequency = model.frequency(int(code), 1.2, 27.0)
+        truth.append(frequency)
+    truth = np.array(truth)
+    read = np.array([[value / (1 - (2 * math.pi * f) ** 2 * loop * value) for f in steps.BANK_BAND_HZ] for value in bank])
+    runs = [Run(int(code), truth[code], 1.2, 27.0) for code in (0, 21, 42, 63)]
+    result = steps.fit_seen((1.25e-9, 1.07e-9, 0.72), read, itail, runs, 1.2, 27.0, cp=141e-15)
+    assert np.max(np.abs(result.model.frequencies(1.2, 27.0) - truth)) < 0.2e6
+    # the same bank taken at 6 GHz alone leaves 2.2 MHz between the fit codes
+    plain = fit.fit(1.25e-9, 1.07e-9, 0.72, steps.bank_seen(read, 6e9), itail, runs, cp=141e-15)
+    assert np.max(np.abs(plain.model.frequencies(1.2, 27.0) - truth)) > 2e6

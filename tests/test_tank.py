@@ -88,3 +88,10 @@ def test_clone_with_capitals(tmp_path, capsys, monkeypatch):
     out, err = capsys.readouterr()
     assert code == 0, err
     assert figures(out)["lp_nh"] == pytest.approx(1.25, rel=0.01)
+
+
+def test_header_parameters_follow_the_deck():
+    header = ".temp 27\n.param vdd=1.2\n.param wiring_scale=2\n.PARAM code=3\n"
+    assert tank.header_parameters(header) == [".param vdd=1.2", ".param wiring_scale=2", ".PARAM code=3"]
+    # a parameter that the bench sets itself stays the bench's
+    assert tank.header_parameters(header, [".param code=5"]) == [".param vdd=1.2", ".param wiring_scale=2"]

@@ -5,11 +5,11 @@ from pathlib import Path
 
 BITS = 6
 UNIT_MIM_UM = 3.10
-SWITCH_WIDTH_UM = 16
+SWITCH_WIDTH_UM = 16.5
 SWITCH_FINGERS = 4
 BIAS_LENGTH_UM = 40.0
 BIAS_UNIT_WIDTH_UM = 0.5
-FIXED_MIM_UM = 7.30
+FIXED_MIM_UM = 6.50
 INVERTER_WIDTH_UM = 0.5
 
 PORTS = [("iopin", "gp"), ("iopin", "gn")] + [("ipin", f"c{bit}") for bit in range(BITS)] + [

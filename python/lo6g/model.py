@@ -119,7 +119,7 @@ def measure(header, netlist, folder, tank_deck, xfmr, bank_deck=BENCHES / "steps
                         vdd, second_temperature))
     fit.write_runs(runs, folder / "runs.txt")
 
-    result = fit.fit(*start.windings, start.cbank, start.itail, runs)
+    result = steps.fit_seen(start.windings, start.bank, start.itail, runs, vdd, temperature)
     result.model.conditions = (vdd, temperature)
     parameters = folder / "model.txt"
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")

@@ -2,7 +2,8 @@
 
 Fingers become one device with ng fingers and the summed areas and perimeters, the form in which
 the kit's MOS model takes an extracted multi-finger device. Its drain capacitance then reads lower
-than that of the same fingers simulated one by one (doc/failures/finger_netlists.md).
+than that of the same fingers simulated one by one (doc/failures/finger_netlists.md). Straight
+resistor segments joined in metal become one resistor of their summed length.
 """
 
 import argparse
@@ -12,6 +13,7 @@ from collections import OrderedDict
 from pathlib import Path
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+RESISTOR_MODELS = {"rhigh", "rppd", "rsil"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", re.IGNORECASE)
 
@@ -62,9 +64,106 @@ def merge_mos(instances):
     return " ".join(words + [f"{key}={text}" for key, text in p.items()])
 
 
-def reduce_subcircuit(lines):
+def split(line):
+    """Name, nets, model and parameters of an instance line."""
+    words = line.split()
+    model_index = next((i for i, word in enumerate(words) if "=" in word), len(words)) - 1
+    return words[0], words[1:model_index], words[model_index], words[model_index + 1:]
+
+
+def chains(lines, ports):
+    """Resistor segments in series through joints that nothing but capacitors touch, as lists of
+    (end, joints with their fraction of the chain's length from that end, end, segment indices)."""
+    uses, resistors = {}, {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0][0] in "Cc":
+            continue
+        if words[0][0] in "Xx":
+            _, nets, model, rest = split(line)
+            if model.lower() in RESISTOR_MODELS and len(nets) == 3:
+                resistors[index] = (nets, value(parameters(rest)["l"]))
+                for net in nets[:2]:
+                    uses.setdefault(net, []).append(index)
+                uses.setdefault(nets[2], []).append(None)
+                continue
+            touched = nets
+        else:
+            touched = words[1:3]
+        for net in touched:
+            uses.setdefault(net, []).append(None)
+    joints = {net for net, users in uses.items() if net not in ports and len(users) == 2 and None not in users}
+    found, seen = [], set()
+    for start in resistors:
+        if start in seen or not joints & set(resistors[start][0][:2]):
+            continue
+        # from the start segment out to both ends, then laid end to end
+        sides = []
+        for net in resistors[start][0][:2]:
+            index, here, walk = start, net, []
+            while here in joints:
+                index = next(user for user in uses[here] if user != index)
+                nets, length = resistors[index]
+                walk.append((here, index, length))
+                here = nets[1] if nets[0] == here else nets[0]
+            sides.append((here, walk))
+        (first_end, first_walk), (last_end, last_walk) = sides
+        order = [index for _, index, _ in reversed(first_walk)] + [start] + [index for _, index, _ in last_walk]
+        if len(set(order)) != len(order):
+            continue
+        lengths = [resistors[index][1] for index in order]
+        total, position, placed = sum(lengths), 0.0, []
+        inner = [net for net, _, _ in reversed(first_walk)] + [net for net, _, _ in last_walk]
+        for net, length in zip(inner, lengths):
+            position += length
+            placed.append((net, position / total))
+        seen |= set(order)
+        found.append((first_end, placed, last_end, order))
+    return found, resistors
+
+
+def join_chains(lines, ports):
+    """Each chain of resistor segments made one resistor of their summed length, as LVS counts it.
+    A capacitor at a joint a fraction x along the chain counts (1 - x)^2 of its value at the first
+    end and x^2 at the last, as each end sees it through the resistive divider with the other end
+    held, which is right while the capacitor's reactance is far above the chain's resistance. A
+    chain whose ends sit on one net takes its joints' capacitors whole."""
+    found, resistors = chains(lines, ports)
+    segments, joined, share = {}, {}, {}
+    for first_end, placed, last_end, order in found:
+        nets, _ = resistors[order[0]]
+        name, _, model, rest = split(lines[order[0]])
+        p = parameters(rest)
+        p["l"] = f"{sum(resistors[index][1] for index in order) * 1e6:.6g}u"
+        joined[order[0]] = " ".join([name, first_end, last_end, nets[2], model] + [f"{k}={v}" for k, v in p.items()])
+        segments.update({index: order[0] for index in order})
+        for net, fraction in placed:
+            if first_end == last_end:
+                share[net] = [(first_end, 1.0)]
+            else:
+                share[net] = [(first_end, (1 - fraction) ** 2), (last_end, fraction ** 2)]
+    output = []
+    for index, line in enumerate(lines):
+        if index in segments:
+            if index in joined:
+                output.append(joined[index])
+            continue
+        words = line.split()
+        if words and words[0][0] in "Cc" and (words[1] in share or words[2] in share):
+            capacitance = value(words[3])
+            for one, one_weight in share.get(words[1], [(words[1], 1.0)]):
+                for other, other_weight in share.get(words[2], [(words[2], 1.0)]):
+                    if one != other and one_weight * other_weight > 0:
+                        output.append(f"{words[0]}_{one}_{other} {one} {other} {capacitance * one_weight * other_weight:.6g}")
+            continue
+        output.append(line)
+    return output, len(segments) - len(joined)
+
+
+def reduce_subcircuit(lines, ports=()):
+    lines, merged = join_chains(lines, set(ports))
     kept, groups, order = [], {}, []
-    dropped = merged = 0
+    dropped = 0
     for line in lines:
         words = line.split()
         if not words or not words[0][0] in "Xx":
@@ -114,12 +213,12 @@ def reduce_netlist(text):
         if lower.startswith(".subckt"):
             if inside:
                 raise ReduceError("nested .subckt")
-            inside, body = True, []
+            inside, body, ports = True, [], line.split()[2:]
             output.append(line)
         elif lower.startswith(".ends"):
             if not inside:
                 raise ReduceError(".ends without .subckt")
-            reduced, dropped, merged = reduce_subcircuit(body)
+            reduced, dropped, merged = reduce_subcircuit(body, ports)
             output.extend(reduced)
             totals[0] += dropped
             totals[1] += merged
@@ -146,7 +245,7 @@ def main(argv=None):
         return 1
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text(f"* written by python/lo6g/reduce.py from {args.netlist.name}\n" + text)
-    print(f"{args.netlist.name}: {dropped} dummies dropped, {merged} fingers merged")
+    print(f"{args.netlist.name}: {dropped} dummies dropped, {merged} fingers and resistor segments merged")
     return 0
 
 

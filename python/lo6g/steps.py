@@ -21,7 +21,13 @@ TAIL_BASE_UNITS = 22
 TAIL_LEG_UNITS = (0.25, 0.5, 1, 2, 4, 8)
 
 FIT_CODES = (0, 21, 42, 63)
+# The bank is read through its feed's series inductance across the band, and the capacitance
+# that the tank sees at each code is taken at that code's own frequency, since 1/C falls
+# linearly with the square of the frequency through a series inductance. ngspice's "ac lin 2"
+# gives one point, so the band is read at three.
+BANK_BAND_HZ = (5.4e9, 6.0e9, 6.6e9)
 BANK_HZ = 6e9
+FOLD_ROUNDS = 3
 
 # transient frequency reading
 STEP_S = 0.8e-12
@@ -58,39 +64,62 @@ def conditions(header_text):
 
 def _body(header_text, netlist, deck, *parameters):
     return "\n".join([header_text.rstrip(), f".include {quoted(Path(netlist).resolve())}", *parameters,
-                      tank.circuit(deck)])
+                      tank.circuit(deck), *tank.header_parameters(header_text, parameters)])
 
 
 # Bank
 
-def bank_deck(header_text, netlist, deck, frequency=BANK_HZ):
+def bank_deck(header_text, netlist, deck, band=BANK_BAND_HZ):
     lines = [_body(header_text, netlist, deck), ".control", "set appendwrite", "set wr_singlescale"]
     for code in range(fit.CODES):
-        lines += [f"alterparam code = {code}", "reset", f"ac lin 1 {frequency:.9g} {frequency:.9g}",
+        lines += [f"alterparam code = {code}", "reset", f"ac lin {len(band)} {band[0]:.9g} {band[-1]:.9g}",
                   "let admittance = 1 / (v(gp) - v(gn))", "wrdata bank.dat admittance"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def read_bank(path, frequency=BANK_HZ):
-    """Differential capacitance of the bank at each code, from rows of frequency and admittance."""
+def read_bank(path, band=BANK_BAND_HZ):
+    """Differential capacitance of the bank at each code and frequency of the band, from rows of
+    frequency and admittance, as an array of codes by frequencies."""
     path = Path(path)
     if not path.is_file():
         raise StepsError(f"no bank file {path}")
     rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(rows) != fit.CODES:
-        raise StepsError(f"{path} holds {len(rows)} rows, expected one for each of {fit.CODES} codes")
+    points = len(band)
+    if len(rows) != points * fit.CODES:
+        raise StepsError(f"{path} holds {len(rows)} rows, expected {points} for each of {fit.CODES} codes")
     try:
         table = np.array([[float(word) for word in row] for row in rows if len(row) == 3])
     except ValueError:
         raise StepsError(f"{path} holds a word that is not a number") from None
-    if table.shape != (fit.CODES, 3) or not np.all(np.isfinite(table)):
+    if table.shape != (points * fit.CODES, 3) or not np.all(np.isfinite(table)):
         raise StepsError(f"{path} must hold frequency, real and imaginary admittance, finite, on every row")
-    if not np.allclose(table[:, 0], frequency, rtol=1e-6):
-        raise StepsError(f"{path} was not taken at {frequency:.6g} Hz")
-    capacitance = table[:, 2] / (2 * math.pi * frequency)
+    table = table.reshape(fit.CODES, points, 3)
+    if not np.allclose(table[:, :, 0], band, rtol=1e-6):
+        raise StepsError(f"{path} was not taken at {', '.join(f'{value:.6g}' for value in band)} Hz")
+    capacitance = table[:, :, 2] / (2 * math.pi * table[:, :, 0])
     if np.any(capacitance <= 0):
         raise StepsError(f"{path} gives a bank that is not capacitive")
     return capacitance
+
+
+def bank_seen(bank, frequencies, band=BANK_BAND_HZ):
+    """The capacitance that the tank sees at each code at that code's frequency, from a line of 1/C
+    against f^2 through the band's points."""
+    squares = np.square(np.asarray(band, dtype=float))
+    slope, offset = np.polyfit(squares, (1.0 / bank).T, 1)
+    seen = 1.0 / (offset + slope * np.square(np.broadcast_to(frequencies, len(bank))))
+    if np.any(seen <= 0) or not np.all(np.isfinite(seen)):
+        raise StepsError("the bank's feed resonates within the band")
+    return seen
+
+
+def fit_seen(windings, bank, itail, runs, vdd, temperature, cp=None):
+    """The coupled-tank fit with each code's bank taken at that code's own frequency."""
+    cbank = bank_seen(bank, BANK_HZ)
+    for _ in range(FOLD_ROUNDS):
+        result = fit.fit(*windings, cbank, itail, runs, cp=cp)
+        cbank = bank_seen(bank, result.model.frequencies(vdd, temperature))
+    return fit.fit(*windings, cbank, itail, runs, cp=cp)
 
 
 def bank_capacitance(header_text, netlist, folder, deck=BENCHES / "steps_bank.spice"):
@@ -197,7 +226,7 @@ class Corner:
     temperature: float
     folder: Path
     clock: Clock
-    cbank: np.ndarray
+    bank: np.ndarray
     peaks: dict
     itail: np.ndarray
 
@@ -218,10 +247,10 @@ def corner(header, netlist, folder, tank_deck, xfmr, bank_deck, oscillator_deck)
     folder.mkdir(parents=True, exist_ok=True)
     clock = Clock(folder / "cpu_seconds.txt")
 
-    cbank = clock("bank", bank_capacitance, header_text, netlist, folder / "bank", bank_deck)
+    bank = clock("bank", bank_capacitance, header_text, netlist, folder / "bank", bank_deck)
     peaks = clock("tank", tank.measure, header, netlist, tank_deck, folder / "tank", xfmr, folder / "xfmr")
     itail = np.array([tail_current(code) for code in range(fit.CODES)])
-    return Corner(header_text, vdd, temperature, folder, clock, cbank, peaks, itail)
+    return Corner(header_text, vdd, temperature, folder, clock, bank, peaks, itail)
 
 
 def measure(header, netlist, folder, tank_deck, xfmr, bank_deck=BENCHES / "steps_bank.spice",
@@ -239,7 +268,7 @@ def measure(header, netlist, folder, tank_deck, xfmr, bank_deck=BENCHES / "steps
         settle.append(reading.settle_pct)
     fit.write_runs(runs, folder / "runs.txt")
 
-    result = fit.fit(lp, ls, km, start.cbank, start.itail, runs, cp=cp)
+    result = fit_seen(start.windings, start.bank, start.itail, runs, vdd, temperature, cp=cp)
     result.model.write(folder / "model.txt")
     step = fit.steps(result.model.frequencies(vdd, temperature))
 

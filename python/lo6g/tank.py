@@ -17,6 +17,14 @@ FIGURE_HZ = 6e9
 ANALYSIS = re.compile(r"(?im)^\s*\.(control|endc|ac|dc|tran|op|noise|pz|sens|disto|meas\w*|print|plot|save)\b")
 
 
+def header_parameters(header_text, own=()):
+    """The header's .param lines, less those named in own, to follow a deck whose own defaults they override,
+    as signoff's deck benches append theirs."""
+    taken = {name.lower() for line in own for name in re.findall(r"(\w+)\s*=", line)}
+    return [line for line in header_text.splitlines() if re.match(r"(?i)^\s*\.param\s", line)
+            and not {name.lower() for name in re.findall(r"(\w+)\s*=", line)} & taken]
+
+
 def circuit(deck):
     """The deck's text without its title line and .end, with includes made absolute."""
     lines = Path(deck).read_text().splitlines()[1:]
@@ -44,7 +52,8 @@ def measure(header, netlist, deck, folder, xfmr, xfmr_folder=None):
     folder = Path(folder)
 
     check_ports(top_nodes(deck), (PRIMARY, SECONDARY))
-    body = "\n".join([header_text, f".include {quoted(Path(netlist).resolve())}", circuit(deck)])
+    body = "\n".join([header_text, f".include {quoted(Path(netlist).resolve())}", circuit(deck),
+                      *header_parameters(header_text)])
     tank = run_sweep(body, PRIMARY, SECONDARY, folder, name="tank")
     (f1, z1), (f2, z2) = tank.peaks(2)
 
