@@ -131,7 +131,7 @@ found by reading and hand calculation.
        at slow_hot falls from 0.894 V at code 0 to 0.746 V at code 63 without a jump.
      - Rows trim_step, trim_monotonic and their mismatch rows (steps bench). The 64-code
        sweeps at slow_hot and fast_cold (doc/sweeps, core extracted) and the rows
-       amplitude_code_extremes and device_stress_code_extremes at codes 24 and 52, where the
+       amplitude_code_extremes and device_stress_code_extremes at codes 50 and 54, where the
        sweeps put the least swing at fast_cold and the most stress.
    * - DR11
      - high
@@ -179,6 +179,50 @@ found by reading and hand calculation.
        machine's speed varies between runs, and at the speed of the CI run before it the same
        sign-off would take about 215.
      - The README's table of CPU seconds for each bench and the CI run's total.
+
+Third review
+------------
+
+The built design was read as a review reads it, against what the tank sees at 6 GHz and against
+the kit's current densities. The two faults below are repaired here. The faults of the same
+review on code changes, the swing and the trim logic (DR16 to DR26) are not yet repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix taken
+     - Covered by
+   * - DR15
+     - high
+     - gp and gn entered the drawn bank at opposite corners 253 um apart, so each unit's current
+       ran down one collector, along its row and back up the other. lo6g.inductance puts that
+       loop at 293 pH, 147 pH a side, in series with the bank, where capacitance extraction sees
+       nothing. With 0.2 nH a side code 0 ran at 5.946 GHz at typical.
+     - The bank is redrawn compact and fed from a spine of gp and gn side by side down its
+       middle, from pins at its top edge, with each row's two buses paired (doc/layout.md). The
+       bias resistors are three straight segments of 13.33 um, so the tile is 30 um tall rather
+       than 57 um. lo6g.inductance estimates the wiring at 18.3 pH and 0.33 ohm a side, and the
+       build puts it in lo_core and in the steps bench's bank. The fixed MIM went from 7.30 um
+       to 6.50 um to share the range between the two ends, and the switch from 16 um to 16.5 um
+       to keep bank_unit_q.
+     - Row bank_feed_inductance (lo6g_core, at most 30 pH), the fault bank_gn_fed_far_end
+       (49.6 pH), tests/test_inductance.py against closed forms, every frequency row of lo6g,
+       and the run with the inductance doubled (doc/inductance_doubled.md).
+   * - DR27
+     - high
+     - The pair's drain exits were 0.3 um of Metal3 carrying about 1.9 mA each, the bar that
+       joins its tail strips 0.3 um of Metal4 and the tail's run down the axis 1.0 um of Metal4
+       carrying up to 3.9 mA, three to six times over the kit's limits for 11 years at 105 C.
+     - Every wire and cut on the tail's path is sized for 4.25 mA, the bound of row tail_code63,
+       at 80 % of its limit (doc/layout.md). The exits widen to 1.33 um of Metal3, the tail bar
+       to 1.07 um and the axis run to 2.66 um of Metal4, with 2 to 12 cuts in each via group.
+     - ``make layout-rules`` (layout/rule_margins.py with layout/currents.toml), which fails on
+       a negative margin: 0.128 mA in lo_pair at fast_hot code 63 and 6.19 mA in the bank's feed
+       at 30 mA, with tests on small layouts in tests/test_rule_margins.py.
 
 Repairs
 -------

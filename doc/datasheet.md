@@ -1,8 +1,8 @@
 # lo6g datasheet
 
-lo6g is the 6 GHz local oscillator of a receiver synthesizer, a hard macro on IHP SG13G2 with its trim logic. An NMOS cross-coupled pair drives a transformer-coupled class-F tank whose second impedance peak sits near the third harmonic and squares the drain waveform. A 6-bit bank of MIM units on the secondary trims the frequency in steps of 13 to 23 MHz over 5.25 to 6.69 GHz, and the pair's tail grows with the code so that the swing stays nearly flat across the band. A CML buffer drives the LO port of a passive mixer, and a CML divide-by-16 prescaler feeds the trim logic lo6g_trim, which counts its edges against a 50 MHz reference and finds the code nearest 6.000 GHz in one successive-approximation search of at most 4,075 reference cycles. After that search the frequency lies within 20 MHz of 6.000 GHz at every corner.
+lo6g is the 6 GHz local oscillator of a receiver synthesizer, a hard macro on IHP SG13G2 with its trim logic. An NMOS cross-coupled pair drives a transformer-coupled class-F tank whose second impedance peak sits near the third harmonic and squares the drain waveform. A 6-bit bank of MIM units on the secondary trims the frequency in steps of 13 to 23 MHz over 5.22 to 6.66 GHz, and the pair's tail grows with the code so that the swing stays nearly flat across the band. A CML buffer drives the LO port of a passive mixer, and a CML divide-by-16 prescaler feeds the trim logic lo6g_trim, which counts its edges against a 50 MHz reference and finds the code nearest 6.000 GHz in one successive-approximation search of at most 4,075 reference cycles. After that search the frequency lies within 20 MHz of 6.000 GHz at every corner.
 
-The pair and the bank are drawn in Magic and every oscillator figure below is simulated with their extracted netlists. The transformer is a lumped model outside the drawn core, and the bias block, the buffer and the prescaler are schematics with estimated wire loads.
+The pair and the bank are drawn in Magic and every oscillator figure below is simulated with their extracted netlists, with the series inductance and resistance of their feeds estimated from the drawings (18.4 pH and 0.33 ohm a side for the bank, 7.1 pH and 1.19 ohm a side for the pair). The transformer is a lumped model outside the drawn core, and the bias block, the buffer and the prescaler are schematics with estimated wire loads.
 
 ```
               iref   en                         c0..c5
@@ -70,36 +70,36 @@ Each figure comes from the sign-off run `make signoff` of the CI run of `bash .c
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench | Source |
 |---|---|---|---|---|---|---|---|---|
-| Frequency, code 0 | | 6.359 | 6.516 | 6.685 | GHz | at least 6.30 | lo | extracted |
-| Frequency, code 63 | | 5.252 | 5.452 | 5.665 | GHz | at most 5.70 | lo | extracted |
-| Largest step between adjacent codes | 64 codes, bank AC fed to the fitted tank | 20.53 | 21.82 | 23.13 | MHz | at most 25 | steps | model on extracted bank and transistor runs |
-| Smallest step between adjacent codes | as above | 12.78 | 13.10 | 13.39 | MHz | at least 0 | steps | as above |
-| Largest step, bank mismatch | 8 samples at typical | 21.74 | | 21.91 | MHz | at most 25 | steps | as above |
-| Smallest step, bank mismatch | 8 samples at typical | 13.03 | | 13.15 | MHz | at least 0 | steps | as above |
-| Frequency after one search | code found on the model, transistors at that code | 5.9961 | 5.9978 | 6.0064 | GHz | | model | extracted |
-| \|f - 6.000 GHz\| after one search | as above | 1.19 | 2.16 | 6.37 | MHz | at most 20 | model | extracted |
-| Model against transistors | largest of codes 4, 12, 20, 28, 35, 43, 51 and 59 | 0.16 | 0.41 | 1.03 | MHz | at most 5 | model | model and extracted |
-| Drift after a 27 C trim | -40 C to 85 C, typical, slow_cold and fast_cold | 6.86 | 7.98 | 9.24 | MHz | at most 60 | drift | extracted |
-| Start-up to 90 % of the swing | slow_cold, code 63, from enable | | | 13.22 | ns | at most 50 | startup | extracted |
-| Differential tank swing, peak | codes 0, 24, 52 and 63 | 0.742 | 0.926 to 0.991 | 1.223 | V | at least 0.6 | lo, swing_settled | extracted |
-| Swing change between two windows | codes 0, 32 and 63 | | 0.02 to 0.08 | 0.41 | % | at most 1 | lo | extracted |
-| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device | codes 0, 24, 52 and 63, from enable | 1.136 | 1.247 | 1.361 | V | at most 1.5 | lo, swing_settled | extracted |
-| Largest \|Vgb\| of any sg13_lv device | codes 0 and 63, from enable | 1.568 | 1.788 to 1.817 | 2.076 | V | at most 1.65, not met | lo | extracted |
-| Largest drain or source to bulk voltage | codes 0 and 63, from enable | 1.463 | 1.681 to 1.720 | 1.931 | V | at most 12 | lo | extracted |
-| Largest device voltage while the code steps | codes 32, 48, 40, 44 | 1.248 | 1.388 | 1.526 | V | at most 1.5, not met at the fast corners | code_steps | extracted |
-| Lowest bank plate while the code steps | as above | -0.397 | -0.239 | -0.048 | V | at least -0.2, not met | code_steps | extracted |
+| Frequency, code 0 | | 6.340 | 6.498 | 6.661 | GHz | at least 6.30 | lo | extracted |
+| Frequency, code 63 | | 5.225 | 5.432 | 5.649 | GHz | at most 5.70 | lo | extracted |
+| Largest step between adjacent codes | 64 codes, bank AC through its feed fed to the fitted tank | 20.25 | 21.80 | 23.30 | MHz | at most 25 | steps | model on extracted bank and transistor runs |
+| Smallest step between adjacent codes | as above | 12.70 | 13.13 | 13.48 | MHz | at least 0 | steps | as above |
+| Largest step, bank mismatch | 8 samples at typical | 21.71 | | 21.98 | MHz | at most 25 | steps | as above |
+| Smallest step, bank mismatch | 8 samples at typical | 13.08 | | 13.13 | MHz | at least 0 | steps | as above |
+| Frequency after one search | code found on the model, transistors at that code | 5.9941 | 5.9941 | 6.0008 | GHz | | model | extracted |
+| \|f - 6.000 GHz\| after one search | as above | 0.83 | 5.94 | 5.94 | MHz | at most 20 | model | extracted |
+| Model against transistors | largest of codes 4, 12, 20, 28, 35, 43, 51 and 59 | 0.11 | 0.41 | 0.63 | MHz | at most 5 | model | model and extracted |
+| Drift after a 27 C trim | -40 C to 85 C, typical, slow_cold and fast_cold | 9.20 | 10.97 | 14.09 | MHz | at most 60 | drift | extracted |
+| Start-up to 90 % of the swing | slow_cold, code 63, from enable | | | 13.81 | ns | at most 50 | startup | extracted |
+| Differential tank swing, peak | codes 0, 50, 54 and 63 | 0.621 | 0.781 to 0.876 | 0.992 | V | at least 0.6 | lo, swing_settled | extracted |
+| Swing change between two windows | codes 0, 32 and 63 | | 0.00 to 0.10 | 0.76 | % | at most 1 | lo | extracted |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any sg13_lv device | codes 0, 50, 54 and 63, from enable | 1.136 | 1.247 | 1.361 | V | at most 1.5 | lo, swing_settled | extracted |
+| Largest \|Vgb\| of any sg13_lv device | codes 0 and 63, from enable | 1.473 | 1.684 to 1.715 | 1.962 | V | at most 1.65, not met | lo | extracted |
+| Largest drain or source to bulk voltage | codes 0 and 63, from enable | 1.398 | 1.599 to 1.655 | 1.854 | V | at most 12 | lo | extracted |
+| Largest device voltage while the code steps | codes 32, 48, 40, 44 | 1.250 | 1.388 | 1.527 | V | at most 1.5, not met at the fast corners | code_steps | extracted |
+| Lowest bank plate while the code steps | as above | -0.368 | -0.199 | -0.047 | V | at least -0.2, not met | code_steps | extracted |
 | Supply current | typical, code 32 | | 9.10 | | mA | at most 10 | lo | extracted |
 | Division ratio at div_out | codes 0, 32 and 63 | 15.998 | 15.999 to 16.000 | 16.000 | | 15.99 to 16.01 | lo | extracted |
-| Mixer LO swing, peak differential | codes 0 and 63, mixer model | 0.696 | 0.789 to 0.815 | 0.909 | V | at least 0.5 | lo | extracted |
-| Phase noise at 1 MHz, Leeson estimate | code 32 | -122.3 | -119.7 | -117.6 | dBc/Hz | at most -108 (stretch) | pnoise | estimate from .noise, extracted |
-| Second tank peak over the first | code 32 | 3.124 | 3.143 | 3.164 | | 2.7 to 3.3 (stretch) | tank | extracted |
-| Integration step halved | fast_cold, code 0 | | | 0.58 | MHz | at most 1 | step_halving | extracted |
+| Mixer LO swing, peak differential | codes 0 and 63, mixer model | 0.666 | 0.763 to 0.794 | 0.896 | V | at least 0.5 | lo | extracted |
+| Phase noise at 1 MHz, Leeson estimate | code 32 | -120.6 | -118.2 | -116.2 | dBc/Hz | at most -108 (stretch) | pnoise | estimate from .noise, extracted |
+| Second tank peak over the first | code 32 | 3.026 | 3.046 | 3.066 | | 2.7 to 3.3 (stretch) | tank | extracted |
+| Integration step halved | fast_cold, code 0 | | | 0.55 | MHz | at most 1 | step_halving | extracted |
 | Prescaler division | 5.2 and 6.9 GHz, 200 output periods | 16.000 | 16.000 | 16.000 | | 15.99 to 16.01 | prescaler | schematic |
 | Missed prescaler counts | as above, and 5.2 GHz at 1.08 V fast_hot | 0 | 0 | 0 | | exactly 0 | prescaler | schematic |
 | Buffer swing into the mixer | 5.2 and 6.9 GHz, 0.33 V peak inputs | 0.602 | 0.661 to 0.699 | 0.759 | V | at least 0.55 | buffer | schematic |
-| Bank step between adjacent codes | bank AC at 6 GHz | 3.41 | 3.94 | 4.47 | fF | at least 3 | bank_ac | bank |
-| Spread of the bank steps | 63 code changes | 0.65 | 0.71 | 0.76 | % | at most 2 | bank_ac | bank |
-| Q of the switched capacitance | slow corners, 6 GHz | 40.4 | | 47.9 | | at least 40 | bank_ac | bank |
+| Bank step between adjacent codes | bank AC at 6 GHz | 3.34 | 3.86 | 4.39 | fF | at least 3 | bank_ac | bank |
+| Spread of the bank steps | 63 code changes | 0.82 | 0.91 | 1.02 | % | at most 2 | bank_ac | bank |
+| Q of the switched capacitance | slow corners, 6 GHz | 41.1 | | 48.7 | | at least 40 | bank_ac | bank |
 | Bottom-plate bias vcm | | 0.671 | 0.697 | 0.735 | V | 0.63 to 0.77 | bias | schematic |
 | Tail unit current | drain at 0.5 V | 97.32 | 98.90 | 100.65 | uA | 97 to 103 | bias | schematic |
 | Bias settling after enable | to 1 % of vbt | 11.74 | 13.14 | 14.72 | ns | at most 15 | bias | schematic |
@@ -110,7 +110,7 @@ Each figure comes from the sign-off run `make signoff` of the CI run of `bash .c
 | Trim logic routing, antenna and DRC violations | routed | | 0 | | | exactly 0 | flow | routed logic |
 | Trim logic size | routed, fillers left out | | 1,053 cells, 14,334 um² | | | | flow | routed logic |
 
-The three rows marked not met stand on signoff/pending after three recorded attempts each (doc/failures/gate_bulk.md and plate_excursion.md). They are the project's own rows on the oxide's gate-bulk rating and on the excursion while the code steps, not rows of the specification.
+The three rows marked not met stand on signoff/pending after three recorded attempts each (doc/failures/gate_bulk.md and plate_excursion.md). No lv device may pass 1.5 V in any mode, so the row on the device voltage while the code steps is held to the specification's 1.5 V limit and is not met at the fast corners. The gate-bulk row holds the thin oxide's 1.65 V rating, and the plate row keeps the switches' junctions off.
 
 ## Curves
 

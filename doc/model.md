@@ -8,9 +8,11 @@ with
 
     Cs = Cs0 + kI Itail(code) + Cbank(code) + kv (vdd - 1.2 V) + kt (T - 27 C),
 
-and drives div_clk at f1/16 from the current code once enable has been high for the start-up time. Lp, Ls and km come from the AC extraction of the tank (lo6g.tank), Cbank(code) from an AC run of the extracted bank at each of the 64 codes, and Itail(code) from the tail's leg weights (22 units of 100 uA and one leg of 0.25, 0.5, 1, 2, 4 and 8 units on each code bit). Cp, Cs0, kI, kv and kt are fitted to transistor runs by lo6g.fit.
+and drives div_clk at f1/16 from the current code once enable has been high for the start-up time. Lp, Ls and km come from the AC extraction of the tank (lo6g.tank), Cbank(code) from AC runs of the extracted bank at each of the 64 codes, and Itail(code) from the tail's leg weights (22 units of 100 uA and one leg of 0.25, 0.5, 1, 2, 4 and 8 units on each code bit). Cp, Cs0, kI, kv and kt are fitted to transistor runs by lo6g.fit.
 
-Cp is fitted with the rest, not taken from the tank's two AC peaks as the steps bench does. The fitted Cp is an effective primary that also carries the pull of the swing on the frequency, about 245 fF where the peaks give about 140 fF, and Cs0 becomes a negative offset of a secondary of about 600 fF. With Cp from the peaks the model missed the transistors by up to 4.7 MHz between the fit codes (doc/failures/model_cp_from_peaks.md).
+Cbank(code) is the capacitance that the tank sees through the bank's feed. The wiring between the secondary and the bank has an estimated series inductance of 18.3 pH a side (README, "Wiring inductance"), so the bank behind it looks larger as the frequency rises, and by more at the high codes. The bank is therefore read through its feed at 5.4, 6.0 and 6.6 GHz, and each code's Cbank is taken at that code's own frequency on a line of 1/C against f^2, which a series inductance makes exact. The fit starts from the bank at 6 GHz and takes each code's frequency from the fit before, three times (lo6g.steps.fit_seen). Read at 6 GHz alone, the bank would by the same formula be 1.5 fF low at code 0 (6.5 GHz) and 4.1 fF high at code 63 (5.43 GHz). The fit takes up part of that in Cs0 and kI, but on an ideal tank behind 40 pH of loop it still left 2.2 MHz between its codes, where each code's own frequency leaves under 0.2 MHz (tests/test_steps.py). The model's form and its SystemVerilog are unchanged, since the inductance is folded into Cbank.
+
+Cp is fitted with the rest, not taken from the tank's two AC peaks as the steps bench does. The peaks give the small-signal primary, about 154 fF at typical, while the oscillator runs with the large-signal capacitance of the pair's drains and the pull of its harmonics on the frequency, which the fit carries as a larger Cp and a smaller Cs0. With the feed's inductance in the bank, the fit at typical moved from 244 fF and -55 fF to 222 fF and -23 fF, nearer the tank as drawn. With Cp from the peaks, the steps bench's fit in the same CI run left residuals of 1.5 to 2.5 MHz at its four codes over the five corners, against 0.05 to 0.58 MHz for the model bench's free fit, and in an earlier design the model then missed the transistors by up to 4.7 MHz between the fit codes (doc/failures/model_cp_from_peaks.md). Cp therefore stays free, so that the 5 MHz of model_agreement keeps its margin.
 
 ## Interface
 
@@ -35,7 +37,7 @@ The parameters are module variables, so a testbench may move them (the logic ben
 
 | Run | Conditions | Use |
 |---|---|---|
-| bank AC at 6 GHz, 64 codes | corner | Cbank(code) |
+| bank AC through its feed at 5.4, 6.0 and 6.6 GHz, 64 codes | corner | Cbank(code) at each code's frequency |
 | tank AC, two sweeps | corner | Lp, Ls, km |
 | kicked oscillator at codes 0, 21, 42 and 63 | corner | fit of Cp, Cs0 and kI |
 | kicked oscillator at code 32 | second supply (1.20 V, or 1.32 V at typical) | fit of kv |
@@ -48,26 +50,26 @@ Each oscillator run is lo6g less the prescaler after its first stage, kicked nea
 
 ## Results
 
-From the model bench in the sign-off run `make signoff` of the CI run of `bash .ci/run` on a clean clone, with the core extracted. A run of `signoff sim signoff/lo6g.toml model` at the five corners before it gave the same figures to the last digit.
+From the model bench in the sign-off run `make signoff` of the CI run of `bash .ci/run` on a clean clone, with the core extracted and the feeds' estimated wiring in series.
 
 | Corner | error_mhz | at code | Code found | f at that code | trim_error_mhz | Search cycles |
 |---|---|---|---|---|---|---|
-| typical | 0.41 | 12 | 27 | 5.9978 GHz | 2.16 | 3,495 |
-| slow_cold | 1.03 | 12 | 18 | 5.9961 GHz | 3.95 | 4,077 |
-| slow_hot | 0.30 | 12 | 17 | 6.0012 GHz | 1.19 | 4,077 |
-| fast_cold | 0.22 | 51 | 39 | 6.0032 GHz | 3.20 | 4,077 |
-| fast_hot | 0.16 | 43 | 38 | 6.0064 GHz | 6.37 | 3,495 |
+| typical | 0.41 | 12 | 26 | 5.9941 GHz | 5.94 | 4,077 |
+| slow_cold | 0.63 | 12 | 17 | 6.0008 GHz | 0.83 | 4,077 |
+| slow_hot | 0.11 | 35 | 16 | 5.9972 GHz | 2.81 | 4,077 |
+| fast_cold | 0.40 | 12 | 38 | 5.9984 GHz | 1.65 | 4,077 |
+| fast_hot | 0.24 | 12 | 37 | 5.9972 GHz | 2.84 | 3,495 |
 
 The search cycles are counted from the start pulse of the model bench's testbench to done, two more than the trim logic's own count from the edge that takes start (doc/trim_logic.md).
 
 | Corner | Cp | Cs0 | kI | kv | kt | Fit residual |
 |---|---|---|---|---|---|---|
-| typical | 244.4 fF | -54.9 fF | 4.30 fF/mA | 0.60 fF/V | 0.034 fF/K | 0.05 MHz |
-| slow_cold | 274.2 fF | -75.1 fF | 5.05 fF/mA | 2.70 fF/V | 0.027 fF/K | 0.39 MHz |
-| slow_hot | 245.0 fF | -47.6 fF | 3.93 fF/mA | -0.54 fF/V | 0.051 fF/K | 0.00 MHz |
-| fast_cold | 245.4 fF | -69.6 fF | 6.45 fF/mA | 1.83 fF/V | 0.017 fF/K | 0.11 MHz |
-| fast_hot | 213.4 fF | -32.9 fF | 3.57 fF/mA | 0.20 fF/V | 0.026 fF/K | 0.11 MHz |
+| typical | 222.1 fF | -23.0 fF | 1.42 fF/mA | -0.21 fF/V | 0.047 fF/K | 0.32 MHz |
+| slow_cold | 246.9 fF | -35.5 fF | 1.69 fF/mA | 1.93 fF/V | 0.046 fF/K | 0.58 MHz |
+| slow_hot | 230.4 fF | -29.3 fF | 3.40 fF/mA | -2.99 fF/V | 0.072 fF/K | 0.05 MHz |
+| fast_cold | 227.9 fF | -39.3 fF | 2.73 fF/mA | 1.31 fF/V | 0.022 fF/K | 0.29 MHz |
+| fast_hot | 199.4 fF | -12.1 fF | 1.56 fF/mA | -0.30 fF/V | 0.035 fF/K | 0.15 MHz |
 
 kv and kt are each fitted from one run at code 32, and the agreement row judges the model only at the corner's own supply and temperature, so the supply and temperature terms are not checked against further transistor runs. The drift bench measures the transistors' own drift from -40 C to 85 C.
 
-The model's error is largest at code 12 on the slow corners, where the swing falls fastest with the code. The trimmed error stays within the half step (about 9 MHz) and the one count (1.6 MHz) of the budget. Each corner takes 15 oscillator runs, 421 CPU seconds at typical in that run.
+The model's error is largest at code 12 at most corners, where the swing falls fastest with the code. The trimmed error stays within the half step (about 9 MHz) and the one count (1.6 MHz) of the budget. Each corner takes 15 oscillator runs, 949 CPU seconds at typical in that run (README, CPU time).

@@ -25,26 +25,26 @@ signoff/lo6g.toml keeps the cases as rows at the five corners: prescaler_count_l
 
 ## Results
 
-Every row of these benches is met at the four corners in the last run, made after the repairs above.
+Every row of these benches is met at the four corners in the last run, made after the repairs above and again after the bank was redrawn with its feed's estimated inductance in (doc/failures/bank_feed_inductance.md). That run read the code-extreme rows at codes 24 and 52, where they stood before the sweeps on the redrawn bank moved them to 50 and 54.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| amplitude_code_extremes | at least 0.6 V | 0.831 V | fast_hot_low, code 24 |
+| amplitude_code_extremes | at least 0.6 V | 0.739 V | fast_hot_low, code 52 |
 | device_stress_code_extremes | at most 1.5 V | 1.383 V | slow_cold_high, code 52 |
-| bank_stress | at most 1.5 V | 1.380 V | fast_devices_slow_passives, code 63 |
-| bank_plate_low | at least -0.2 V | 0.125 V | fast_hot_low, code 63 |
+| bank_stress | at most 1.5 V | 1.376 V | fast_devices_slow_passives, code 63 |
+| bank_plate_low | at least -0.2 V | 0.131 V | fast_hot_low, code 63 |
 | prescaler_band_edges | 15.99 to 16.01 | 16.000 | all |
 | prescaler_count | exactly 0 | 0 | all |
 | prescaler_tail | at least 0.16 V | 0.202 V | slow_devices_fast_passives, 6.9 GHz |
 | buffer_band_edges | at least 0.55 V | 0.574 V | fast_hot_low, 6.9 GHz |
 | buffer_tail | at least 0.16 V | 0.181 V | slow_devices_fast_passives, 5.2 GHz |
-| bank_unit_q | at least 40 | 60.5 | slow_devices_fast_passives |
-| bank_step | at least 3 fF | 3.37 fF | slow_devices_fast_passives |
-| bank_step_spread | at most 2 % | 0.79 % | fast_hot_low |
+| bank_unit_q | at least 40 | 61.2 | slow_devices_fast_passives |
+| bank_step | at least 3 fF | 3.30 fF | slow_devices_fast_passives |
+| bank_step_spread | at most 2 % | 1.03 % | slow_devices_fast_passives |
 | bias_vcm | 0.63 to 0.77 V | 0.663 V and 0.727 V | fast_devices_slow_passives, and the highest of the four |
 | bias_tail_unit | 97 to 103 uA | 97.54 uA | slow_cold_high |
 | bias_settle | at most 15 ns | 13.86 ns | fast_hot_low |
-| trim_step | at most 25 MHz | 23.07 MHz | fast_devices_slow_passives |
+| trim_step | at most 25 MHz | 23.09 MHz | fast_devices_slow_passives |
 | trim_monotonic | at least 0 MHz | 12.73 MHz | slow_devices_fast_passives |
 
-The rows buffer_fast_passives and prescaler_count_low_supply set their own sheet resistances or supply on top of each crossing corner, so at these corners they repeat buffer_band_edges and prescaler_count with those values. core_table.md and steps_table.md give each row's least and greatest figure. The last run took 2,324 CPU seconds of user and system time, measured with time around `make crossings JOBS=7`, seven runs at a time on eight cores.
+The rows buffer_fast_passives and prescaler_count_low_supply set their own sheet resistances or supply on top of each crossing corner, so at these corners they repeat buffer_band_edges and prescaler_count with those values. core_table.md and steps_table.md give each row's least and greatest figure. The run before the redraw took 2,324 CPU seconds of user and system time, measured with time around `make crossings JOBS=7`, seven runs at a time on eight cores. The last one ran two at a time beside other runs and was not timed.
