@@ -105,10 +105,55 @@ def test_resistor_chains():
     assert kept["X0"][1:5] == ["plate", "bias", "vss", "rhigh"] and "l=39.99u" in kept["X0"]
     assert not {"X1", "X2", "X4", "X5"} & set(kept)
     # a joint a third along counts 4/9 at the plate and 1/9 at the bias
-    assert reduce.value(kept["C0_plate_vss"][3]) == pytest.approx(1e-16 * 4 / 9)
     assert reduce.value(kept["C0_bias_vss"][3]) == pytest.approx(1e-16 / 9)
-    # vss to vss: dropped as a dummy, its joints' capacitors whole on vss
-    assert "X3" not in kept and kept["C1_vss_plate"][1:3] == ["vss", "plate"]
-    assert reduce.value(kept["C1_vss_plate"][3]) == pytest.approx(2e-17)
+    # vss to vss: dropped as a dummy, its joints' capacitors whole on vss, where the one from
+    # dummy_a to the plate joins the plate's share of C0
+    assert "X3" not in kept and "C1_vss_plate" not in kept
+    assert reduce.value(kept["C0_plate_vss"][3]) == pytest.approx(1e-16 * 4 / 9 + 2e-17)
     assert not [name for name in kept if name.startswith("C2")]
     assert dropped == 1 and merged == 4
+
+
+FLOATING = """.subckt floating a b vss
+X0 a b vss rhigh l=13.33u w=0.5u
+C0 a body 2e-15
+C1 body b 3e-15
+C2 body vss 5e-15
+C3 a b 1e-16
+C4 b a 2e-16
+Rfloat0 body 0 1e15
+Rfloat1 a 0 1e15
+.ends
+"""
+
+
+def test_floating_nets_taken_out():
+    text, dropped, merged = reduce.reduce_netlist(FLOATING)
+    kept = devices(text)
+    assert "body" not in text and "Rfloat0" not in kept
+    # a tie on a net that a device touches stays
+    assert kept["Rfloat1"][1:3] == ["a", "0"]
+    # star-mesh: C_ij = C_i C_j / (2 + 3 + 5 fF), and C3 and C4 in parallel
+    assert reduce.value(kept["C3"][3]) == pytest.approx(3e-16 + 2e-15 * 3e-15 / 1e-14)
+    by_nets = {frozenset(words[1:3]): reduce.value(words[3]) for name, words in kept.items()
+               if name[0] == "C"}
+    assert by_nets[frozenset(("a", "vss"))] == pytest.approx(2e-15 * 5e-15 / 1e-14)
+    assert by_nets[frozenset(("b", "vss"))] == pytest.approx(3e-15 * 5e-15 / 1e-14)
+    assert len(by_nets) == 3
+
+
+def test_floating_net_exact_in_ac(tmp_path):
+    text, dropped, merged = reduce.reduce_netlist(FLOATING)
+    logs = {}
+    for name, netlist in (("extracted", FLOATING), ("reduced", text)):
+        deck = "\n".join([
+            "* the cell driven at a, loaded at b",
+            f".lib {MODELS}/cornerRES.lib res_typ",
+            netlist,
+            "va a 0 dc 0 ac 1", "rload b 0 1k",
+            "xcell a b 0 floating",
+            ".control", "ac lin 1 6e9 6e9", "print vm(b) vp(b)", ".endc", ".end", ""])
+        logs[name] = run(deck, tmp_path / name)
+    for quantity in ("vm(b)", "vp(b)"):
+        values = {name: float(log.split(quantity + " =")[1].split()[0]) for name, log in logs.items()}
+        assert values["reduced"] == pytest.approx(values["extracted"], rel=1e-6)

@@ -3,7 +3,8 @@
 Fingers become one device with ng fingers and the summed areas and perimeters, the form in which
 the kit's MOS model takes an extracted multi-finger device. Its drain capacitance then reads lower
 than that of the same fingers simulated one by one (doc/failures/finger_netlists.md). Straight
-resistor segments joined in metal become one resistor of their summed length.
+resistor segments joined in metal become one resistor of their summed length. Capacitors between
+the same two nets become one, and nets that only capacitors touch are taken out.
 """
 
 import argparse
@@ -160,8 +161,58 @@ def join_chains(lines, ports):
     return output, len(segments) - len(joined)
 
 
+def capacitors_merged(lines, ports):
+    """Capacitors between the same two nets summed into the first of them, and each net that only
+    capacitors touch (Magic ties it to 0 through 1e15 ohm) taken out by the star-mesh transform,
+    C_ij = C_i C_j / sum(C), which is exact for a net that holds no charge but its capacitors'.
+    The bank's resistor bodies extract as such nets, each with about 1.8 fF to vss and aF to its
+    neighbours, and with them in the sparse matrix every transient ran about 1.5 times longer."""
+    capacitors, names, kept, ties, users = {}, {}, [], {}, {}
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Cc":
+            if words[1] != words[2]:
+                pair = frozenset(words[1:3])
+                capacitors[pair] = capacitors.get(pair, 0.0) + value(words[3])
+                names.setdefault(pair, (words[0], words[1], words[2]))
+            continue
+        if words and words[0][0] in "Rr" and words[2] == "0" and value(words[3]) >= 1e12:
+            ties[words[1]] = line
+            continue
+        kept.append(line)
+        if words and words[0][0] in "XxRr":
+            nets = split(line)[1] if words[0][0] in "Xx" else words[1:3]
+            users.update({net: True for net in nets})
+    neighbours = {}
+    for pair, capacitance in capacitors.items():
+        one, other = sorted(pair)
+        neighbours.setdefault(one, {})[other] = capacitance
+        neighbours.setdefault(other, {})[one] = capacitance
+    floating = sorted((net for net in neighbours if net not in ports and net != "0" and net not in users),
+                      key=lambda net: (len(neighbours[net]), net))
+    for net in floating:
+        around = neighbours.pop(net)
+        total = sum(around.values())
+        for one in around:
+            del neighbours[one][net]
+        items = sorted(around.items())
+        for i, (one, one_c) in enumerate(items):
+            for other, other_c in items[i + 1:]:
+                added = one_c * other_c / total
+                neighbours[one][other] = neighbours[one].get(other, 0.0) + added
+                neighbours[other][one] = neighbours[other].get(one, 0.0) + added
+                pair = frozenset((one, other))
+                names.setdefault(pair, (f"Cfloat{len(names)}", one, other))
+    output = kept + [line for net, line in ties.items() if net not in floating]
+    for pair, (name, one, other) in names.items():
+        if one in neighbours and other in neighbours[one]:
+            output.append(f"{name} {one} {other} {neighbours[one][other]:.6g}")
+    return output, len(floating)
+
+
 def reduce_subcircuit(lines, ports=()):
     lines, merged = join_chains(lines, set(ports))
+    lines, _ = capacitors_merged(lines, set(ports))
     kept, groups, order = [], {}, []
     dropped = 0
     for line in lines:

@@ -49,7 +49,7 @@ The extracted pair has 16.7 fF on dp and 18.1 fF on dn, and 7.30 fF on gp and 7.
 
 ### Netlist simulated
 
-Magic extracts every finger as a device of its own, which made the oscillator's runs about ten times slower than the schematic's (doc/failures/finger_netlists.md). `make reduced` takes Magic's netlists (layout/core_extract.toml), drops the dummies whose terminals all sit on vss and merges each device's fingers into one device with ng fingers and the summed junction areas and perimeters, keeping every capacitor (python/lo6g/reduce.py). Both configurations simulate these netlists through their `extracted` key, and signoff matches them against the schematics. The merged switches read less drain capacitance than Magic's per-finger netlist, 383.8 fF against 403.9 fF for the whole bank at code 0 and typical before the last resize, and the same at code 63.
+Magic extracts every finger as a device of its own, which made the oscillator's runs about ten times slower than the schematic's (doc/failures/finger_netlists.md). `make reduced` takes Magic's netlists (layout/core_extract.toml), drops the dummies whose terminals all sit on vss and merges each device's fingers into one device with ng fingers and the summed junction areas and perimeters, joins each bias resistor's segments into one resistor, sums the capacitors between the same two nets and takes out, by the star-mesh transform, each net that only capacitors touch (python/lo6g/reduce.py). That last step is exact, and it keeps the resistor bodies that Magic writes as nets of their own out of the matrix (doc/failures/extracted_floating_nets.md). Both configurations simulate these netlists through their `extracted` key, and signoff matches them against the schematics. The merged switches read less drain capacitance than Magic's per-finger netlist, 383.8 fF against 403.9 fF for the whole bank at code 0 and typical before the last resize, and the same at code 63.
 
 ### Unit tile
 
