@@ -170,14 +170,17 @@ found by reading and hand calculation.
        over their last 10 cycles. The swing
        and stress rows away from codes 0 and 63 run 16 ns at a 2 ps step. The lo bench reads
        stress and division in 44 ns at a 2 ps step from enable, and frequency, swing and
-       current in 10.5 ns at 0.8 ps from a kick. The stress measures are control-language
+       current in 11 ns at 0.8 ps from a kick. The stress measures are control-language
        lines that save only the nodes they read. The extracted core is simulated with its
        fingers merged and KLU, which the per-finger netlist made about ten times slower
        (doc/failures/finger_netlists.md). Before the lo bench and the stress measures took
        this form, the sign-off needed about 490 CPU minutes. The CI run with the model, logic
        and flow benches took 161 CPU minutes in all, 155 of them in the benches of lo6g. The
        machine's speed varies between runs, and at the speed of the CI run before it the same
-       sign-off would take about 215.
+       sign-off would take about 215. The redrawn bank's resistor bodies, which Magic writes as
+       floating nets, took a CI run to 404 CPU minutes, until the reduction took out every net
+       that only capacitors touch (doc/failures/extracted_floating_nets.md). The CI run after
+       took 176.
      - The README's table of CPU seconds for each bench and the CI run's total.
 
 Third review

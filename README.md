@@ -39,7 +39,7 @@ The trim logic lo6g_trim has the ports clk (the 50 MHz reference), rst_n, start,
 
 ## Results
 
-Each figure below was made by the named bench in the sign-off run `make signoff` (`signoff run signoff/lo6g.toml`) of one CI run of `bash .ci/run` on a clean clone, where lo6g ended in SIGNOFF OPEN with every failure on signoff/pending. The run writes its table to build/signoff/lo6g/spec/table.md. The column Netlist says what was simulated. Core extracted means that lo_pair and lo_trim_bank are their drawn layouts, extracted by Magic with capacitance only, their fingers merged and their resistor segments joined (doc/layout.md), with the wiring inductance and resistance of both feeds estimated from the drawings and put in series (Wiring inductance), while the transformer stays a model and lo_bias, lo_buffer and the prescaler are schematics with wire estimates. signoff's table calls these rows "met on the schematic", and its notes name lo_bias, lo_buffer and the prescaler's cells as the blocks of those runs with no layout. Rows not met stand in signoff/pending with their figures and reasons.
+Each figure below was made by the named bench in the sign-off run `make signoff` (`signoff run signoff/lo6g.toml`) of one CI run of `bash .ci/run` on a clean clone, where lo6g ended in SIGNOFF OPEN with every failure on signoff/pending. The run writes its table to build/signoff/lo6g/spec/table.md. The column Netlist says what was simulated. Core extracted means that lo_pair and lo_trim_bank are their drawn layouts, extracted by Magic with capacitance only, their fingers merged, their resistor segments joined and their nets that only capacitors touch taken out (doc/layout.md), with the wiring inductance and resistance of both feeds estimated from the drawings and put in series (Wiring inductance), while the transformer stays a model and lo_bias, lo_buffer and the prescaler are schematics with wire estimates. signoff's table calls these rows "met on the schematic", and its notes name lo_bias, lo_buffer and the prescaler's cells as the blocks of those runs with no layout. Rows not met stand in signoff/pending with their figures and reasons.
 
 | Row | Limit | Typical | Worst over the five corners | Bench | Netlist |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Each figure below was made by the named bench in the sign-off run `make signoff`
 | trim_monotonic_mismatch, 8 bank samples at typical | at least 0 MHz | 13.08 to 13.13 MHz | | steps | core extracted |
 | trimmed_accuracy, \|f - 6.000 GHz\| of the transistors at the code found on the model | at most 20 MHz | 5.94 MHz, code 26 | 5.94 MHz, typical | model | core extracted |
 | model_agreement, \|model - transistors\| at eight codes | at most 5 MHz | 0.41 MHz | 0.63 MHz, slow_cold code 12 | model | model, and core extracted |
-| drift, -40 C to 85 C after a 27 C trim | at most 60 MHz | 10.97 MHz | 14.09 MHz, slow_cold | drift | core extracted |
+| drift, -40 C to 85 C after a 27 C trim | at most 60 MHz | 10.97 MHz | 14.10 MHz, slow_cold | drift | core extracted |
 | startup, enable to 90 % of the swing | at most 50 ns | | 13.81 ns, slow_cold (its only corner) | startup | core extracted |
 | amplitude, codes 0 and 63 | at least 0.6 V | 0.876 V, 0.781 V | 0.621 V, slow_hot code 63 | lo | core extracted |
 | device_stress, codes 0 and 63 | at most 1.5 V | 1.247 V | 1.360 V, fast_cold code 63 | lo | core extracted |
@@ -179,30 +179,30 @@ CI runs `bash .ci/run`, which installs what it uses, runs `make test` and `make 
 
 ## CPU time
 
-The seconds below are those of each run in the CI run of `bash .ci/run` on a clean clone, from its deck to its log (for the steps and model benches, the CPU seconds that they record for their ngspice runs). Eight single-threaded runs shared eight cores, so they are close to, and somewhat above, CPU seconds. The flow bench runs OpenROAD on up to four threads, and its figure is wall time. The whole CI run, tests, netlists, the drawn core, the planted faults and both sign-off runs included, took 54 minutes of wall time and 404 CPU minutes (24,040 s user and 190 s system, measured with /usr/bin/time around `.ci/run`). That is twice the budget of about 200 CPU minutes, and a 2-core machine would need about 3.4 hours, past CI's 120 minutes, so the budget stands on signoff/pending as cpu-budget. The prescaler bench, whose circuit did not change, took 1.33 times its seconds of the run before, so about that much is the machine. The benches that simulate the oscillator took 2.0 to 2.6 times theirs, and pnoise 26 times. Those benches have had the feeds' series inductors since that run, each between two nodes with capacitance, and the likeliest cause is the resonance that each forms far above the band, which the integrator must follow. A 50 ohm resistor across each inductor, to damp it, made one lo run at typical no faster (422 s alone against 348 s in the loaded CI run), so the cause is not yet found. pnoise's AC sweep runs on Sparse 1.3, which its .noise needs, and with KLU for the sweep alone it took 78 s against 725 s at typical, but its tank resistance then read 0.4 % lower, so that was not taken. lo6g_core, its faults included, takes under 1 minute.
+The seconds below are those of each run in the CI run of `bash .ci/run` on a clean clone, from its deck to its log (for the steps and model benches, the CPU seconds that they record for their ngspice runs). Eight single-threaded runs shared eight cores, so they are close to, and somewhat above, CPU seconds. The flow bench runs OpenROAD on up to four threads, and its figure is wall time. The whole CI run, tests, netlists, the drawn core, the planted faults and both sign-off runs included, took 25 minutes of wall time and 176 CPU minutes (10,408 s user and 126 s system, measured with /usr/bin/time around `.ci/run`), within the budget of about 200 CPU minutes, and a 2-core machine would need about 90 minutes. The CI run before took 404 CPU minutes, because the redrawn bank's resistor bodies reached every simulation as floating nets. The reduction now takes them out exactly (doc/failures/extracted_floating_nets.md). lo6g_core, its faults included, takes under 1 minute.
 
 | Bench | Runs | One run at typical | All runs |
 |---|---|---|---|
-| lo, 44 ns at 2 ps from enable, then 11 ns at 0.8 ps from a kick | 15 | 329 to 413 s | 5,241 s |
-| model, bank AC at three frequencies, tank AC and fifteen 7.5 ns kicked runs a corner, and the search in Icarus | 5 | 949 s | 4,923 s |
-| pnoise | 5 | 725 s | 3,976 s |
-| steps, 64-code AC of the bank at three frequencies and four 7.5 ns kicked runs a corner, 8 mismatch samples | 13 | 260 to 340 s | 3,711 s |
-| prescaler, 200 output periods | 11 | 120 to 126 s | 1,434 s |
-| drift, six 7.5 ns runs | 3 | 445 s | 1,120 s |
-| swing_settled, 16 ns at 2 ps | 10 | 101 to 124 s | 1,026 s |
-| code_steps, 32 ns at 2 ps | 5 | 175 s | 849 s |
-| bank | 10 | 32 to 33 s | 264 s |
-| step_halving, fast_cold | 1 | | 224 s |
-| startup, slow_cold | 1 | | 211 s |
-| bank_ac, 64 AC points | 5 | 44 s | 206 s |
-| flow, the trim logic through the OpenROAD flow, wall time | 1 | | 139 s |
-| buffer | 11 | 4 s | 49 s |
-| tank, two AC sweeps | 5 | 8 s | 41 s |
-| logic, the trim logic's bench at five corners' parameters and its reset test | 1 | | 8 s |
-| bias | 5 | 1 s | 7 s |
-| Total of the benches | 107 | | 23,429 s, 390 minutes |
+| lo, 44 ns at 2 ps from enable, then 11 ns at 0.8 ps from a kick | 15 | 161 to 181 s | 2,631 s |
+| model, bank AC at three frequencies, tank AC and fifteen 7.5 ns kicked runs a corner, and the search in Icarus | 5 | 446 s | 2,251 s |
+| steps, 64-code AC of the bank at three frequencies and four 7.5 ns kicked runs a corner, 8 mismatch samples | 13 | 134 to 152 s | 1,871 s |
+| prescaler, 200 output periods | 11 | 109 to 113 s | 1,284 s |
+| drift, six 7.5 ns runs | 3 | 167 s | 499 s |
+| swing_settled, 16 ns at 2 ps | 10 | 44 to 45 s | 418 s |
+| code_steps, 32 ns at 2 ps | 5 | 83 s | 407 s |
+| bank | 10 | 13 to 14 s | 134 s |
+| flow, the trim logic through the OpenROAD flow, wall time | 1 | | 122 s |
+| step_halving, fast_cold | 1 | | 121 s |
+| bank_ac, 64 AC points | 5 | 26 s | 121 s |
+| startup, slow_cold | 1 | | 96 s |
+| buffer | 11 | 3 to 5 s | 45 s |
+| tank, two AC sweeps | 5 | 5 s | 25 s |
+| pnoise | 5 | 3 s | 15 s |
+| bias | 5 | 2 s | 8 s |
+| logic, the trim logic's bench at five corners' parameters and its reset test | 1 | | 7 s |
+| Total of the benches | 107 | | 10,056 s, 168 minutes |
 
-The three planted faults of lo6g took 163 s of wall time on top.
+The three planted faults of lo6g took 79 s of wall time on top.
 
 ## Repository
 

@@ -79,7 +79,7 @@ Each figure comes from the sign-off run `make signoff` of the CI run of `bash .c
 | Frequency after one search | code found on the model, transistors at that code | 5.9941 | 5.9941 | 6.0008 | GHz | | model | extracted |
 | \|f - 6.000 GHz\| after one search | as above | 0.83 | 5.94 | 5.94 | MHz | at most 20 | model | extracted |
 | Model against transistors | largest of codes 4, 12, 20, 28, 35, 43, 51 and 59 | 0.11 | 0.41 | 0.63 | MHz | at most 5 | model | model and extracted |
-| Drift after a 27 C trim | -40 C to 85 C, typical, slow_cold and fast_cold | 9.20 | 10.97 | 14.09 | MHz | at most 60 | drift | extracted |
+| Drift after a 27 C trim | -40 C to 85 C, typical, slow_cold and fast_cold | 9.20 | 10.97 | 14.10 | MHz | at most 60 | drift | extracted |
 | Start-up to 90 % of the swing | slow_cold, code 63, from enable | | | 13.81 | ns | at most 50 | startup | extracted |
 | Differential tank swing, peak | codes 0, 50, 54 and 63 | 0.621 | 0.781 to 0.876 | 0.992 | V | at least 0.6 | lo, swing_settled | extracted |
 | Swing change between two windows | codes 0, 32 and 63 | | 0.00 to 0.10 | 0.76 | % | at most 1 | lo | extracted |
