@@ -97,7 +97,7 @@ lo_pair and lo_trim_bank are drawn by layout/core.tcl, which sources layout/pair
 
 | Check | lo_pair | lo_trim_bank |
 |---|---|---|
-| Area | 6,352 um² | 52,754 um² |
+| Area | 6,352 um² | 52,862 um² |
 | DRC, kit KLayout deck (antennas and density not run) | 0 errors | 0 errors |
 | LVS, Magic and netgen | match | match |
 | LU.b margin, 20 um less the farthest N+ from a tie | 10.39 um | 13.35 um |

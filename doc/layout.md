@@ -5,7 +5,7 @@ The drawn core is lo_pair and lo_trim_bank, drawn in Magic by layout/core.tcl, w
 | Cell | Size | Area | View |
 |---|---|---|---|
 | lo_pair | 46.7 um x 136.1 um | 6,352 um² | doc/layout/lo_pair.png |
-| lo_trim_bank | 289.8 um x 182.1 um | 52,754 um² | doc/layout/lo_trim_bank.png |
+| lo_trim_bank | 289.8 um x 182.4 um | 52,862 um² | doc/layout/lo_trim_bank.png |
 | lo_bank_unit | 14.3 um x 22.9 um | 327 um² | doc/layout/lo_bank_unit.png |
 
 The views are written by `make layout-images` (layout/snapshots.py, KLayout with the kit's layer colours).
