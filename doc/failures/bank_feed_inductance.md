@@ -9,6 +9,6 @@ The bank is now fed from a spine down its middle (layout/bank.tcl). Its gp and g
 | Loop inductance, lo6g.inductance | 293.5 pH | 36.7 pH |
 | Inductance a side | 146.7 pH | 18.3 pH |
 | Resistance a side | 0.46 ohm | 0.33 ohm |
-| Bank, width by height | 274.8 um x 350.6 um | 289.8 um x 182.1 um |
+| Bank, width by height | 274.8 um x 350.6 um | 289.8 um x 182.4 um |
 
 The estimate enters lo_core and the steps bench's bank as series elements, written by the build (layout/layout.mk), and lo6g_core's row bank_feed_inductance holds it below 30 pH a side. About half of the 18.3 pH is the spine's run through the top row of dummies, which carries the whole current.
