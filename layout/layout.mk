@@ -49,8 +49,8 @@ $(LAYOUT_BUILD)/lo_bank_unit.spice: $(BUILD)/xschem/lo_trim_bank.spice
 	@test $$(grep -c '^X' $@) -eq 5 || { echo "no unit 0_0 in $<"; rm -f $@; exit 1; }
 
 # Magic's netlists of the drawn core, then with parallel fingers merged, resistor segments
-# joined and all-vss dummies dropped, every capacitor kept; per-finger devices made each run
-# about ten times slower
+# joined, all-vss dummies dropped, parallel capacitors summed and nets that only capacitors
+# touch taken out; per-finger devices made each run about ten times slower
 EXTRACTED := $(BUILD)/extracted
 REDUCED := $(BUILD)/reduced
 $(EXTRACTED)/extracted.stamp: $(BUILD)/xschem/lo_pair.spice $(BUILD)/xschem/lo_trim_bank.spice \

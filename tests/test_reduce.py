@@ -43,22 +43,28 @@ def test_other_length_stays_apart():
     assert dict(word.split("=") for word in devices(text)["X8"][6:])["w"] == "3.75u"
 
 
-def test_merged_switch_conducts_as_its_fingers(tmp_path):
-    text, dropped, merged = reduce.reduce_netlist(SWITCH)
-    logs = {}
-    for name, netlist in (("fingers", SWITCH), ("merged", text)):
+def printed(tmp_path, netlists, title, circuit, analysis, quantities):
+    """The printed quantities of one deck around each named netlist, by name."""
+    figures = {}
+    for name, netlist in netlists.items():
         deck = "\n".join([
-            "* switch on, 50 mV across it",
+            title,
             f".lib {MODELS}/cornerMOSlv.lib mos_tt",
             f".lib {MODELS}/cornerCAP.lib cap_typ",
             f".lib {MODELS}/cornerRES.lib res_typ",
-            netlist,
-            "vgp gp 0 0", "vgn gn 0 0", "vc c 0 1.2",
-            "xunit gp gn c 0 unit",
-            "vplate xunit.plate_p 0 0.05", "vplaten xunit.plate_n 0 0",
-            ".control", "op", "print i(vplate)", ".endc", ".end", ""])
-        logs[name] = run(deck, tmp_path / name)
-    currents = {name: float(log.split("i(vplate) =")[1].split()[0]) for name, log in logs.items()}
+            netlist, *circuit,
+            ".control", analysis, f"print {' '.join(quantities)}", ".endc", ".end", ""])
+        log = run(deck, tmp_path / name)
+        figures[name] = {quantity: float(log.split(quantity + " =")[1].split()[0]) for quantity in quantities}
+    return figures
+
+
+def test_merged_switch_conducts_as_its_fingers(tmp_path):
+    text, dropped, merged = reduce.reduce_netlist(SWITCH)
+    figures = printed(tmp_path, {"fingers": SWITCH, "merged": text}, "* switch on, 50 mV across it",
+                      ["vgp gp 0 0", "vgn gn 0 0", "vc c 0 1.2", "xunit gp gn c 0 unit",
+                       "vplate xunit.plate_p 0 0.05", "vplaten xunit.plate_n 0 0"], "op", ["i(vplate)"])
+    currents = {name: values["i(vplate)"] for name, values in figures.items()}
     assert abs(currents["fingers"]) > 1e-4
     assert currents["merged"] == pytest.approx(currents["fingers"], rel=1e-3)
 
@@ -144,16 +150,8 @@ def test_floating_nets_taken_out():
 
 def test_floating_net_exact_in_ac(tmp_path):
     text, dropped, merged = reduce.reduce_netlist(FLOATING)
-    logs = {}
-    for name, netlist in (("extracted", FLOATING), ("reduced", text)):
-        deck = "\n".join([
-            "* the cell driven at a, loaded at b",
-            f".lib {MODELS}/cornerRES.lib res_typ",
-            netlist,
-            "va a 0 dc 0 ac 1", "rload b 0 1k",
-            "xcell a b 0 floating",
-            ".control", "ac lin 1 6e9 6e9", "print vm(b) vp(b)", ".endc", ".end", ""])
-        logs[name] = run(deck, tmp_path / name)
+    figures = printed(tmp_path, {"extracted": FLOATING, "reduced": text}, "* the cell driven at a, loaded at b",
+                      ["va a 0 dc 0 ac 1", "rload b 0 1k", "xcell a b 0 floating"], "ac lin 1 6e9 6e9",
+                      ["vm(b)", "vp(b)"])
     for quantity in ("vm(b)", "vp(b)"):
-        values = {name: float(log.split(quantity + " =")[1].split()[0]) for name, log in logs.items()}
-        assert values["reduced"] == pytest.approx(values["extracted"], rel=1e-6)
+        assert figures["reduced"][quantity] == pytest.approx(figures["extracted"][quantity], rel=1e-6)

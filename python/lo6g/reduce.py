@@ -167,7 +167,7 @@ def capacitors_merged(lines, ports):
     C_ij = C_i C_j / sum(C), which is exact for a net that holds no charge but its capacitors'.
     The bank's resistor bodies extract as such nets, each with about 1.8 fF to vss and aF to its
     neighbours, and with them in the sparse matrix every transient ran about 1.5 times longer."""
-    capacitors, names, kept, ties, users = {}, {}, [], {}, {}
+    capacitors, names, kept, ties, users = {}, {}, [], {}, set()
     for line in lines:
         words = line.split()
         if words and words[0][0] in "Cc":
@@ -182,7 +182,7 @@ def capacitors_merged(lines, ports):
         kept.append(line)
         if words and words[0][0] in "XxRr":
             nets = split(line)[1] if words[0][0] in "Xx" else words[1:3]
-            users.update({net: True for net in nets})
+            users.update(nets)
     neighbours = {}
     for pair, capacitance in capacitors.items():
         one, other = sorted(pair)
@@ -207,12 +207,12 @@ def capacitors_merged(lines, ports):
     for pair, (name, one, other) in names.items():
         if one in neighbours and other in neighbours[one]:
             output.append(f"{name} {one} {other} {neighbours[one][other]:.6g}")
-    return output, len(floating)
+    return output
 
 
 def reduce_subcircuit(lines, ports=()):
     lines, merged = join_chains(lines, set(ports))
-    lines, _ = capacitors_merged(lines, set(ports))
+    lines = capacitors_merged(lines, set(ports))
     kept, groups, order = [], {}, []
     dropped = 0
     for line in lines:
