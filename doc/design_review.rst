@@ -291,3 +291,8 @@ Repairs
      - The wiring estimates in lo_div2 and lo_prescaler were plain capacitors. They are now the
        kit's cparasitic, which follows the cap corner.
      - Every prescaler run at the slow and fast corners.
+   * - R3.10
+     - The trim logic's settle was said to let the oscillator settle, but a bit turning off
+       keeps its plates below vcm past the 1.28 us wait, so the next window counts low. Its
+       description now says so.
+     - search-settling on signoff/pending.

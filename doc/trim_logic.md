@@ -22,7 +22,7 @@ A start while busy is ignored, so a search always runs to its end. A start after
 | State | Cycles | Action |
 |---|---|---|
 | IDLE | until start | outputs hold until start loads code 32 and sets busy |
-| SETTLE | 64 | waits after start and after every code change, so that the oscillator and the prescaler settle |
+| SETTLE | 64 | waits after start and after every code change. A bit that turns off leaves its plates below vcm for longer than this wait, so the first window after it counts low while they recover. |
 | WINDOW | 512 | window high while the div_clk domain counts edges |
 | REQUEST | until the acknowledge is seen | request high until the acknowledge is seen, when the count is copied into the clk domain |
 | RELEASE | until the acknowledge falls | request low until the acknowledge falls, then the next trial code, the neighbour code or FINISH |
