@@ -10,4 +10,4 @@ Three circuit changes were tried on the schematic at fast_cold, each in the code
 | 2 | as 1 with a 10 um long pull-down and 2 um bias inverters | -0.336 V | 1.825 V |
 | 3 | no gate driver, bias inverters of 2 um and vcm from a divider ten times stronger (200 uA) | -0.465 V | 1.369 V |
 
-The excursion is set by the level at the instant the switch opens, which none of the three moved far enough. A gate that falls only after the plates have reached vcm needs a fall time of several bias time constants while its rise stays fast, and the weak pull-down of attempts 1 and 2 fell in about 1.5 ns at fast_cold and left the released gate node loosely held, which raised the stress. The design is left as it was before the attempts, and the row code_step_plate_low stays unmet on signoff/pending with its figure. The forward bias lasts a few ns after a bit turns off, but the plates climb back to vcm only after the trim logic's wait of 64 reference cycles (1.28 us) has ended, so the first window after a bit turns off counts low while they recover. This note and the trim logic's description had taken that wait as long enough for the plates.
+The excursion is set by the level at the instant the switch opens, which none of the three moved far enough. A gate that falls only after the plates have reached vcm needs a fall time of several bias time constants while its rise stays fast, and the weak pull-down of attempts 1 and 2 fell in about 1.5 ns at fast_cold and left the released gate node loosely held, which raised the stress. The design is left as it was before the attempts, and the row code_step_plate_low stays unmet on signoff/pending with its figure. The forward bias lasts a few ns after a bit turns off, but the plates climb back to vcm only after the trim logic's wait of 64 reference cycles (1.28 us) has ended. This note and the trim logic's description had taken that wait as long enough for the plates.
