@@ -179,7 +179,7 @@ CI runs `bash .ci/run`, which installs what it uses, runs `make test` and `make 
 
 ## CPU time
 
-The seconds below are those of each run in the CI run of `bash .ci/run` on a clean clone, from its deck to its log (for the steps and model benches, the CPU seconds that they record for their ngspice runs). Eight single-threaded runs shared eight cores, so they are close to, and somewhat above, CPU seconds. The flow bench runs OpenROAD on up to four threads, and its figure is wall time. The whole CI run, tests, netlists, the drawn core, the planted faults and both sign-off runs included, took 25 minutes of wall time and 176 CPU minutes (10,408 s user and 126 s system, measured with /usr/bin/time around `.ci/run`), within the budget of about 200 CPU minutes, and a 2-core machine would need about 90 minutes. A second CI run, after a change to the reduction's code that left its netlists the same to the byte, gave every figure the same and took 25 minutes of wall time and 178 CPU minutes (10,564 s user and 117 s system). The CI run before took 404 CPU minutes, because the redrawn bank's resistor bodies reached every simulation as floating nets. The reduction now takes them out exactly (doc/failures/extracted_floating_nets.md). lo6g_core, its faults included, takes under 1 minute.
+The seconds below are those of each run in the CI run of `bash .ci/run` on a clean clone, from its deck to its log (for the steps and model benches, the CPU seconds that they record for their ngspice runs). Eight single-threaded runs shared eight cores, so they are close to, and somewhat above, CPU seconds. The flow bench runs OpenROAD on up to four threads, and its figure is wall time. The whole CI run, tests, netlists, the drawn core, the planted faults and both sign-off runs included, took 25 minutes of wall time and 176 CPU minutes (10,408 s user and 126 s system, measured with /usr/bin/time around `.ci/run`), within the budget of about 200 CPU minutes, and a 2-core machine would need about 90 minutes. A second CI run, after a change to the reduction's code that left its netlists the same to the byte, gave every figure the same and took 25 minutes of wall time and 178 CPU minutes (10,564 s user and 117 s system). A third CI run, after a change to documents alone, gave every figure the same and took 32 minutes of wall time and 228 CPU minutes (13,506 s user and 157 s system, measured with the shell's time), over the budget. Its lo runs took 1.39 times their time in the table and its prescaler runs 1.07 times, with no deck changed. The CI run before took 404 CPU minutes, because the redrawn bank's resistor bodies reached every simulation as floating nets. The reduction now takes them out exactly (doc/failures/extracted_floating_nets.md). lo6g_core, its faults included, takes under 1 minute.
 
 | Bench | Runs | One run at typical | All runs |
 |---|---|---|---|
